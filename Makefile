@@ -1,0 +1,53 @@
+# ============================================================================
+# Makefile - build, simulate and sign off the TIA front end
+# ============================================================================
+PDK        := ihp-sg13g2
+export PDK
+PYTHON     ?= python3
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS      := tia_pair postamp driver offset_loop bias
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist patterns test eye sweep signoff check clean
+
+all: netlist
+
+# ---------------------------------------------------------------- schematics
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/build/netlist $*.sch
+	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- stimuli
+# the pattern files are generated and committed; this rule remakes them
+patterns:
+	$(PYTHON) -m easylight.prbs pwl --pattern prbs7 --bits 264 --ui 100e-12 --edge 25e-12 \
+	    --out benches/prbs7.inc
+	$(PYTHON) -m easylight.prbs pwl --pattern prbs7 --bits 264 --ui 100e-12 --edge 25e-12 \
+	    --delay 110e-6 --out benches/prbs7_burst.inc
+
+# ---------------------------------------------------------------- checks
+test:
+	$(PYTHON) -m pytest -q tests
+
+eye: netlist
+	signoff sim signoff/channel.toml eye --corner tt
+	$(PYTHON) scripts/plot_eye.py build/signoff/channel.sim.eye/spec/eye doc/eye_tt.png
+
+sweep:
+	$(PYTHON) scripts/sweep.py
+
+signoff: netlist
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: netlist test signoff
+	@echo "---------------- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+* vce.sp - largest npn13G2 V_CE in power-down, start-up, operation and overload
+.include netlist/channel.sp
+.include benches/harness.inc
+.include benches/prbs7_burst.inc
+
+* EN rises at 1 us; a full-extinction burst (0 to 2 iavg) starts at 110 us
+ven     enx  0    pwl(0 0 1u 0 1.0001u {vdd})
+xpat    pat  prbs7_pattern
+vgate   burst 0   pwl(0 0 110u 0 110.00001u 1)
+bpd     vcc  pda  i={iavg}*(1+2*v(pat)*v(burst))
+xdut    in outp outn iref en vcc 0 channel
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+listing expand > listing.txt
+
+* EN low
+op
+write vce_off.raw
+
+* start-up, settled operation and the burst
+tran 20n 110.026u 0 20n
+write vce_run.raw
+
+* EN high, operating point
+let vdd_now = v(vcc)[0]
+alter @ven[pwl] = [ 0 $&vdd_now 1 $&vdd_now ]
+op
+write vce_on.raw
+
+* reference missing, printed for the datasheet only
+alter iref dc=0
+alter rref resistance=1e12
+op
+write vce_noiref.raw
+.endc
+.end

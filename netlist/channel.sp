@@ -1,0 +1,27 @@
+* channel.sp - TIA front-end channel above the leaf cells
+* ---------------------------------------------------------------------------
+* Leaf cells (tia_pair, postamp, driver, offset_loop, bias) come from their
+* schematics. Wire loads between blocks are kit cparasitic instances.
+
+* ---------------------------------------------------------------- open loops
+.subckt channel_open in outp outn iref en vcc vee es fs er fr vso vsi
+xcore   in xs xr es fs er fr vsi vped vcas vcasf vbp vbn vccs vee tia_pair
+xpost   xr xs pp pn vbn vccs vee                                  postamp
+xdrive  pp pn outp outn vbn vccs vee                              driver
+xloop   outp outn vso vped ibias en vccs vee                      offset_loop
+xbias   iref en vccs vcas vcasf vbp vbn vped ibias vcc vee        bias
+
+* wire loads
+xwxs    xs   vee cparasitic c=10f
+xwxr    xr   vee cparasitic c=10f
+xwpp    pp   vee cparasitic c=8f
+xwpn    pn   vee cparasitic c=8f
+xwop    outp vee cparasitic c=20f
+xwon    outn vee cparasitic c=20f
+xwvs    vso  vee cparasitic c=20f
+.ends channel_open
+
+* ---------------------------------------------------------------- closed loops
+.subckt channel in outp outn iref en vcc vee
+xopen   in outp outn iref en vcc vee e e er er vsink vsink channel_open
+.ends channel

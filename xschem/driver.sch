@@ -1,0 +1,145 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {--------------------------------------------------------
+driver.sch  Back-terminated 50 ohm output driver
+--------------------------------------------------------} -40 -420 0 0 0.4 0.4 {}
+C {ipin.sym} -40 -300 0 0 {name=p1 lab=inp}
+C {ipin.sym} -40 -260 0 0 {name=p2 lab=inn}
+C {opin.sym} -40 -220 0 0 {name=p3 lab=outp}
+C {opin.sym} -40 -180 0 0 {name=p4 lab=outn}
+C {ipin.sym} -40 -140 0 0 {name=p5 lab=vbn}
+C {iopin.sym} -40 -100 0 0 {name=p6 lab=vccs}
+C {iopin.sym} -40 -60 0 0 {name=p7 lab=vee}
+T {--------------------------------------------------------
+Back-termination
+--------------------------------------------------------} 320 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 480 -100 0 0 {name=R1 w=10e-6 l=1.66e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 -130 0 1 {name=l1 lab=vccs}
+C {lab_pin.sym} 480 -70 0 0 {name=l2 lab=outp}
+T {50 ohm: matches the line,
+4 mA gives 2.3 V common mode} 530 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 -100 0 0 {name=R2 w=10e-6 l=1.66e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 -130 0 1 {name=l3 lab=vccs}
+C {lab_pin.sym} 960 -70 0 0 {name=l4 lab=outn}
+T {50 ohm, matched to R1} 1010 -170 0 0 0.2 0.2 {}
+T {--------------------------------------------------------
+Switching pair
+--------------------------------------------------------} 320 120 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 480 280 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 500 250 0 1 {name=l5 lab=outn}
+C {lab_pin.sym} 460 280 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} 500 310 0 1 {name=l7 lab=ea}
+C {lab_pin.sym} 500 280 0 1 {name=l8 lab=vee}
+T {Nx 10: 0.4 mA per Nx at balance} 530 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 960 280 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 980 250 0 1 {name=l9 lab=outp}
+C {lab_pin.sym} 940 280 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} 980 310 0 1 {name=l11 lab=eb}
+C {lab_pin.sym} 980 280 0 1 {name=l12 lab=vee}
+T {Nx 10, separate instance for matching} 1010 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 510 460 0 0 {name=R3 w=40e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 510 430 0 1 {name=l13 lab=ea}
+C {lab_pin.sym} 510 490 0 0 {name=l14 lab=tail}
+T {RE 5 ohm: sets the gain near 1.6} 560 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 990 460 0 0 {name=R4 w=40e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 990 430 0 1 {name=l15 lab=eb}
+C {lab_pin.sym} 990 490 0 0 {name=l16 lab=tail}
+T {RE 5 ohm} 1040 390 0 0 0.2 0.2 {}
+T {--------------------------------------------------------
+Tail, 8 mA
+--------------------------------------------------------} 1440 120 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 1600 280 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 1620 250 0 1 {name=l17 lab=tail}
+C {lab_pin.sym} 1580 280 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} 1620 310 0 1 {name=l19 lab=s1}
+C {lab_pin.sym} 1620 280 0 1 {name=l20 lab=vee}
+T {Q3 to Q10: Nx 10 at 0.1 mA per Nx, 1 mA each} 1650 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1630 460 0 0 {name=R5 w=1e-6 l=7.44e-6 model=rppd body=vee spiceprefix=X b=0 m=10}
+C {lab_pin.sym} 1630 430 0 1 {name=l21 lab=s1}
+C {lab_pin.sym} 1630 490 0 0 {name=l22 lab=vee}
+T {R5 to R12: 200 ohm, ten 2 kohm units
+that track the vbn reference} 1680 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 280 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 2020 250 0 1 {name=l23 lab=tail}
+C {lab_pin.sym} 1980 280 0 0 {name=l24 lab=vbn}
+C {lab_pin.sym} 2020 310 0 1 {name=l25 lab=s2}
+C {lab_pin.sym} 2020 280 0 1 {name=l26 lab=vee}
+C {sg13g2_pr/rppd.sym} 2030 460 0 0 {name=R6 w=1e-6 l=7.44e-6 model=rppd body=vee spiceprefix=X b=0 m=10}
+C {lab_pin.sym} 2030 430 0 1 {name=l27 lab=s2}
+C {lab_pin.sym} 2030 490 0 0 {name=l28 lab=vee}
+C {sg13g2_pr/npn13G2.sym} 2400 280 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 2420 250 0 1 {name=l29 lab=tail}
+C {lab_pin.sym} 2380 280 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 2420 310 0 1 {name=l31 lab=s3}
+C {lab_pin.sym} 2420 280 0 1 {name=l32 lab=vee}
+C {sg13g2_pr/rppd.sym} 2430 460 0 0 {name=R7 w=1e-6 l=7.44e-6 model=rppd body=vee spiceprefix=X b=0 m=10}
+C {lab_pin.sym} 2430 430 0 1 {name=l33 lab=s3}
+C {lab_pin.sym} 2430 490 0 0 {name=l34 lab=vee}
+C {sg13g2_pr/npn13G2.sym} 2800 280 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 2820 250 0 1 {name=l35 lab=tail}
+C {lab_pin.sym} 2780 280 0 0 {name=l36 lab=vbn}
+C {lab_pin.sym} 2820 310 0 1 {name=l37 lab=s4}
+C {lab_pin.sym} 2820 280 0 1 {name=l38 lab=vee}
+C {sg13g2_pr/rppd.sym} 2830 460 0 0 {name=R8 w=1e-6 l=7.44e-6 model=rppd body=vee spiceprefix=X b=0 m=10}
+C {lab_pin.sym} 2830 430 0 1 {name=l39 lab=s4}
+C {lab_pin.sym} 2830 490 0 0 {name=l40 lab=vee}
+C {sg13g2_pr/npn13G2.sym} 3200 280 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 3220 250 0 1 {name=l41 lab=tail}
+C {lab_pin.sym} 3180 280 0 0 {name=l42 lab=vbn}
+C {lab_pin.sym} 3220 310 0 1 {name=l43 lab=s5}
+C {lab_pin.sym} 3220 280 0 1 {name=l44 lab=vee}
+C {sg13g2_pr/rppd.sym} 3230 460 0 0 {name=R9 w=1e-6 l=7.44e-6 model=rppd body=vee spiceprefix=X b=0 m=10}
+C {lab_pin.sym} 3230 430 0 1 {name=l45 lab=s5}
+C {lab_pin.sym} 3230 490 0 0 {name=l46 lab=vee}
+C {sg13g2_pr/npn13G2.sym} 3600 280 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 3620 250 0 1 {name=l47 lab=tail}
+C {lab_pin.sym} 3580 280 0 0 {name=l48 lab=vbn}
+C {lab_pin.sym} 3620 310 0 1 {name=l49 lab=s6}
+C {lab_pin.sym} 3620 280 0 1 {name=l50 lab=vee}
+C {sg13g2_pr/rppd.sym} 3630 460 0 0 {name=R10 w=1e-6 l=7.44e-6 model=rppd body=vee spiceprefix=X b=0 m=10}
+C {lab_pin.sym} 3630 430 0 1 {name=l51 lab=s6}
+C {lab_pin.sym} 3630 490 0 0 {name=l52 lab=vee}
+C {sg13g2_pr/npn13G2.sym} 4000 280 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 4020 250 0 1 {name=l53 lab=tail}
+C {lab_pin.sym} 3980 280 0 0 {name=l54 lab=vbn}
+C {lab_pin.sym} 4020 310 0 1 {name=l55 lab=s7}
+C {lab_pin.sym} 4020 280 0 1 {name=l56 lab=vee}
+C {sg13g2_pr/rppd.sym} 4030 460 0 0 {name=R11 w=1e-6 l=7.44e-6 model=rppd body=vee spiceprefix=X b=0 m=10}
+C {lab_pin.sym} 4030 430 0 1 {name=l57 lab=s7}
+C {lab_pin.sym} 4030 490 0 0 {name=l58 lab=vee}
+C {sg13g2_pr/npn13G2.sym} 4400 280 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 4420 250 0 1 {name=l59 lab=tail}
+C {lab_pin.sym} 4380 280 0 0 {name=l60 lab=vbn}
+C {lab_pin.sym} 4420 310 0 1 {name=l61 lab=s8}
+C {lab_pin.sym} 4420 280 0 1 {name=l62 lab=vee}
+C {sg13g2_pr/rppd.sym} 4430 460 0 0 {name=R12 w=1e-6 l=7.44e-6 model=rppd body=vee spiceprefix=X b=0 m=10}
+C {lab_pin.sym} 4430 430 0 1 {name=l63 lab=s8}
+C {lab_pin.sym} 4430 490 0 0 {name=l64 lab=vee}
+C {sg13g2_pr/cap_cmim.sym} 2880 -200 0 0 {name=C6 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2880 -230 0 1 {name=l65 lab=vbn}
+C {lab_pin.sym} 2880 -170 0 0 {name=l66 lab=vee}
+T {1 pF local bypass: the tail steps
+kick vbn through the sink C_bc} 2930 -270 0 0 0.2 0.2 {}
+T {--------------------------------------------------------
+Wire loads
+--------------------------------------------------------} 1440 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 -200 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 -230 0 1 {name=l67 lab=inp}
+C {lab_pin.sym} 1600 -170 0 0 {name=l68 lab=vee}
+T {estimated routing to the post-amplifier and pads} 1650 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1840 -200 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1840 -230 0 1 {name=l69 lab=inn}
+C {lab_pin.sym} 1840 -170 0 0 {name=l70 lab=vee}
+C {sg13g2_pr/cap_cpara.sym} 2080 -200 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2080 -230 0 1 {name=l71 lab=outp}
+C {lab_pin.sym} 2080 -170 0 0 {name=l72 lab=vee}
+C {sg13g2_pr/cap_cpara.sym} 2320 -200 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2320 -230 0 1 {name=l73 lab=outn}
+C {lab_pin.sym} 2320 -170 0 0 {name=l74 lab=vee}
+C {sg13g2_pr/cap_cpara.sym} 2560 -200 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2560 -230 0 1 {name=l75 lab=tail}
+C {lab_pin.sym} 2560 -170 0 0 {name=l76 lab=vee}
