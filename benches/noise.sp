@@ -8,7 +8,7 @@ xdut    in outp outn iref en vcc 0 channel
 
 .control
 set num_threads=1
-noise v(outp,outn) ipd dec 50 1e6 7.77e9
+noise v(outp,outn) ipd dec 50 1e6 10e9
 
 * density for the extractor
 setplot noise1

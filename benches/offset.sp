@@ -17,7 +17,7 @@ set vout_dc = "$&vout"
 * transimpedance at 100 MHz
 ac lin 1 100e6 100e6
 let zt = abs(v(outp)-v(outn))
-let offset_ua = $vout_dc/zt[0]*1e6
+let offset_ua = $vout_dc/zt*1e6
 echo "offset_ua = $&offset_ua"
 .endc
 .end

@@ -19,20 +19,15 @@ listing expand > listing.txt
 op
 write vce_off.raw
 
-* start-up, settled operation and the burst
+* start-up, then 109 us of settled operation with EN high, then the burst
 tran 20n 110.026u 0 20n
 write vce_run.raw
 
-* EN high, operating point
-let vdd_now = v(vcc)[0]
-alter @ven[pwl] = [ 0 $&vdd_now 1 $&vdd_now ]
-op
-write vce_on.raw
-
-* reference missing, printed for the datasheet only
+* reference missing, printed for the datasheet only; a transient from zero
+* because the operating point without IREF does not converge
 alter iref dc=0
 alter rref resistance=1e12
-op
+tran 20n 20u 0 20n uic
 write vce_noiref.raw
 .endc
 .end

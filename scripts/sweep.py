@@ -5,7 +5,8 @@
 """Sweep Q1's emitter count and Rf against bandwidth and input noise.
 
 Each point simulates one tia half from the project's schematic, fed by the
-project's bias cell and loaded by the photodiode model, at tt and ss_cold.
+project's bias cell and loaded by the photodiode model, at tt, ss_cold and
+ss_hot. The half is loaded by 20 fF at x and has no sinks.
 Beside each simulated bandwidth stands the prediction
 f-3dB = sqrt(2) A0 / (2 pi Cin Rf), with A0 and the device capacitances
 taken from the same run. Writes doc/sizing.rst and doc/sizing.png.
@@ -24,9 +25,10 @@ PDK_MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/li
 CORNERS = {
     "tt":      {"lib": ("mos_tt", "hbt_typ", "res_typ", "cap_typ"), "temp": 27,  "vdd": 2.5},
     "ss_cold": {"lib": ("mos_ss", "hbt_wcs", "res_wcs", "cap_wcs"), "temp": -20, "vdd": 2.375},
+    "ss_hot":  {"lib": ("mos_ss", "hbt_wcs", "res_wcs", "cap_wcs"), "temp": 85,  "vdd": 2.375},
 }
 EMITTERS = [6, 10, 14, 20]            # Q1 total Nx, as two instances
-FEEDBACK = [900, 1100, 1300]          # Rf in ohm
+FEEDBACK = [800, 1100, 1300]          # Rf in ohm
 PHOTODIODE_F = 0.25e-12
 NOISE_TEMP = 85
 
@@ -174,7 +176,7 @@ def write_report(rows):
         print("sweep: matplotlib missing, no plot written", file=sys.stderr)
         return
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
-    for corner, style in (("tt", "-o"), ("ss_cold", "--s")):
+    for corner, style in (("tt", "-o"), ("ss_cold", "--s"), ("ss_hot", ":^")):
         for ohms in FEEDBACK:
             points = [r for r in rows if r[0] == corner and r[2] == ohms and r[3] is not None]
             left.plot([r[1] for r in points], [r[3] for r in points], style, label=f"{corner} {ohms}")

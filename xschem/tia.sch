@@ -7,18 +7,20 @@ E {}
 T {tia.sch - shunt-feedback TIA half, cascoded CE with follower} 0 -340 0 0 0.4 0.4 {}
 T {Q1a/b: Nx 5 each, 4 mA total, picked by the sizing sweep} 0 -120 0 0 0.2 0.2 {}
 T {Q1ca: one Nx 10 device, least substrate load on x} 400 -120 0 0 0.2 0.2 {}
-T {MP: 70 x 50 uA into the cascode node, off x} 800 -120 0 0 0.2 0.2 {}
+T {MP: 50 x 50 uA into the cascode node, off x} 800 -120 0 0 0.2 0.2 {}
 T {RBP/CBP: 80 k and 1.4 pF keep the mirror noise out of Q1} 1200 -120 0 0 0.2 0.2 {}
-T {RC: 1.6 k, DC load, 0.5 mA at 0.85 V} 0 180 0 0 0.2 0.2 {}
+T {RC: 570 ohm, 1.5 mA through Q1c for signal range} 0 180 0 0 0.2 0.2 {}
 T {RKP: 190 ohm isolates the MP drain capacitance from k} 1200 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 -200 0 0 {name=RKP w=2e-6 l=1.2e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -230 0 0 {name=l51 lab=kp}
 C {lab_pin.sym} 1600 -170 0 0 {name=l52 lab=k}
-T {RS/CS: 280 ohm and 2.4 pF set the RF gain near 20} 400 180 0 0 0.2 0.2 {}
+T {RS/CS: 400 ohm and 2.4 pF, RF load 235 ohm} 400 180 0 0 0.2 0.2 {}
 T {Q2/Q2c: Nx 5 follower, cascode keeps Q2 near 0.5 V} 800 180 0 0 0.2 0.2 {}
 T {QF/RFE: 1 mA follower sink at 0.2 V} 1200 180 0 0 0.2 0.2 {}
 T {RF: 800 ohm feedback, loop crossover above 4.5 GHz at ss_hot} 0 480 0 0 0.2 0.2 {}
-T {CCAS/CCASF: 0.6 pF bypass of the cascode bases} 400 480 0 0 0.2 0.2 {}
+T {CCAS/CCASF: 0.6 pF bypass of the cascode bases}
+T {RCAS: 3 k keeps an overloaded half off the shared vcas} 400 520 0 0 0.2 0.2 {}
+T {RM: 6.6 k keeps Q2c on, so m stays low when Q2 is cut off} 1600 520 0 0 0.2 0.2 {} 400 480 0 0 0.2 0.2 {}
 T {wire loads: in 10 fF, e 5 fF, x in the channel} 800 480 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=in}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=x}
@@ -42,10 +44,10 @@ C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=vee}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=vee}
 C {sg13g2_pr/npn13G2.sym} 400 -200 0 0 {name=Q1ca model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 420 -230 0 1 {name=l9 lab=x}
-C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=vcas}
+C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=vcl}
 C {lab_pin.sym} 420 -170 0 1 {name=l11 lab=k}
 C {lab_pin.sym} 420 -200 0 1 {name=l12 lab=vee}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MP l=1u w=10u ng=2 m=70 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MP l=1u w=10u ng=2 m=50 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l17 lab=vccs}
 C {lab_pin.sym} 780 -200 0 0 {name=l18 lab=bpf}
 C {lab_pin.sym} 820 -170 0 1 {name=l19 lab=kp}
@@ -56,10 +58,10 @@ C {lab_pin.sym} 1200 -170 0 0 {name=l22 lab=bpf}
 C {sg13g2_pr/cap_cmim.sym} 1400 -200 0 0 {name=CBP model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -230 0 0 {name=l23 lab=bpf}
 C {lab_pin.sym} 1400 -170 0 0 {name=l24 lab=vccs}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RC w=1e-6 l=6e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RC w=1e-6 l=1.92e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l25 lab=vccs}
 C {lab_pin.sym} 0 130 0 0 {name=l26 lab=x}
-C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=RS w=1e-6 l=0.8e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=RS w=1e-6 l=1.28e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 70 0 0 {name=l27 lab=vccs}
 C {lab_pin.sym} 400 130 0 0 {name=l28 lab=xsh}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=CS model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
@@ -87,7 +89,7 @@ C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RF w=1e-6 l=2.8e-6 model=rppd body=vee sp
 C {lab_pin.sym} 0 370 0 0 {name=l45 lab=f}
 C {lab_pin.sym} 0 430 0 0 {name=l46 lab=in}
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CCAS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 370 0 0 {name=l47 lab=vcas}
+C {lab_pin.sym} 400 370 0 0 {name=l47 lab=vcl}
 C {lab_pin.sym} 400 430 0 0 {name=l48 lab=vee}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CCASF model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=l49 lab=vcasf}
@@ -98,3 +100,21 @@ C {lab_pin.sym} 1000 430 0 0 {name=l54 lab=vee}
 C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CWE model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 0 {name=l55 lab=e}
 C {lab_pin.sym} 1200 430 0 0 {name=l56 lab=vee}
+T {QK/RK1/RK2: clamps k near 1.2 V when overload cuts Q1 off} 1200 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1800 -200 0 0 {name=QK model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1820 -230 0 1 {name=l57 lab=k}
+C {lab_pin.sym} 1780 -200 0 0 {name=l58 lab=kb}
+C {lab_pin.sym} 1820 -170 0 1 {name=l59 lab=vee}
+C {lab_pin.sym} 1820 -200 0 1 {name=l60 lab=vee}
+C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=RK1 w=0.5e-6 l=11.28e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -230 0 0 {name=l61 lab=k}
+C {lab_pin.sym} 2000 -170 0 0 {name=l62 lab=kb}
+C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RK2 w=0.5e-6 l=38.2e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -230 0 0 {name=l63 lab=kb}
+C {lab_pin.sym} 2200 -170 0 0 {name=l64 lab=vee}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RCAS w=0.5e-6 l=5.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 370 0 0 {name=l65 lab=vcas}
+C {lab_pin.sym} 1400 430 0 0 {name=l66 lab=vcl}
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RM w=0.5e-6 l=12.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 370 0 0 {name=l67 lab=m}
+C {lab_pin.sym} 1600 430 0 0 {name=l68 lab=vee}
