@@ -49,7 +49,7 @@ def rf_length(ohms):
 
 def tia_variant(base, emitters, ohms):
     half = emitters // 2
-    text = re.sub(r"^(XQ1[a-z]* .* npn13G2 )Nx=\d+", rf"\g<1>Nx={half}", base, flags=re.M)
+    text = re.sub(r"^(XQ1[ab] .* npn13G2 )Nx=\d+", rf"\g<1>Nx={half}", base, flags=re.M)
     text = re.sub(r"^(XRF f in vee rppd w=1e-6 )l=[0-9.e-]+", rf"\g<1>l={rf_length(ohms):.3f}e-6", text, flags=re.M)
     return text
 
