@@ -1,0 +1,73 @@
+=====================================
+Sizing of the input stage
+=====================================
+
+1. Method
+=========
+
+The input transistor Q1 and the feedback resistor Rf were chosen from a sweep
+of one tia half, made by ``make sweep`` (scripts/sweep.py). Each point takes
+the tia subcircuit of the project's schematic, changes the emitter count of
+Q1a and Q1b and the length of RF, and simulates it fed by the project's bias
+cell, with the photodiode model at its input and 20 fF at x. The half has no
+input sinks and no post-amplifier, so its bandwidth is higher than that of the
+channel. Noise is integrated from 1 MHz to 7.77 GHz at 85 C in every column,
+so the ss_cold and ss_hot noise columns are the same run.
+
+Beside each simulated bandwidth stands the prediction
+
+   f-3dB = sqrt(2) A0 / (2 pi Cin Rf)
+
+where A0 is the gain from the input to the follower output at 1 GHz in the
+same run, and Cin is the photodiode's 0.25 pF plus C_be of Q1, twice its C_bc
+(the Miller term with the cascode) and 20 fF of sinks and wiring, all taken
+from the operating point.
+
+2. Results
+==========
+
+The table is written by the sweep, and the figures are from the schematic.
+
+.. include:: sizing_table.rst
+
+.. image:: sizing.png
+
+The formula is 10 to 20 % above the simulation at Rf of 1.1 and 1.3 kohm and
+up to 40 % above it at 800 ohm with Nx 20, because it assumes the amplifier's
+own pole sits where the response is maximally flat. With the RF gain set by
+RS and CS, the amplifier pole lies lower, and more so for a large Q1.
+
+3. Choice
+=========
+
+Q1 is Nx 10, built as two Nx 5 instances, at 4 mA. Bandwidth is flat from Nx
+10 to Nx 14 and falls beyond, while noise improves by only 0.03 uA from Nx 10
+to Nx 20. Rf is 800 ohm. The channel adds the sinks, the post-amplifier load
+and the replica, and its bandwidth at ss_hot was 6.1 GHz with Rf at 1.1 kohm
+(Design failures, section 2.3). At 800 ohm one half reaches 10.9 GHz at ss_hot in
+the sweep, and the channel 9.5 GHz (signoff run, schematic). The
+transimpedance lost with the lower Rf is made up in the post-amplifier.
+
+4. Error budget
+===============
+
+The budget below follows from the chosen point. The half's noise is the sweep
+figure, the channel figures are from ``signoff run signoff/channel.toml`` on
+the schematic, and the remainder is the quadrature difference.
+
+=============================================  ===========  ================
+Quantity                                       Value        Source
+=============================================  ===========  ================
+Noise of one half, Nx 10, Rf 800, ss_hot, 85 C 0.756 uA     sweep
+Both halves in quadrature                      1.07 uA      computed
+Channel at ss_hot, 25 uA mean, 85 C            1.202 uA     signoff run
+Sinks, post-amplifier and bias, remainder      0.55 uA      computed
+Limit, stretch goal                            1.6, 1.2 uA  specification
+Channel bandwidth, worst (ss_hot)              9.50 GHz     signoff run
+Transimpedance, worst (ss_hot)                 63.1 dBohm   signoff run
+=============================================  ===========  ================
+
+The replica half contributes as much noise as the signal half because its
+output enters the post-amplifier unfiltered. A low-pass filter at xr would
+bring the channel near 0.9 uA at the cost of supply rejection above its
+corner, and is left for the next revision of the input stage.
