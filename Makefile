@@ -9,9 +9,13 @@ CELLS      := tia_pair postamp driver offset_loop bias
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist patterns test eye sweep signoff check clean
+.PHONY: all deps netlist patterns test eye sweep signoff check clean
 
 all: netlist
+
+# ---------------------------------------------------------------- set-up
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib numpy
 
 # ---------------------------------------------------------------- schematics
 netlist: $(NETLISTS)
@@ -32,14 +36,14 @@ patterns:
 	    --delay 110e-6 --out benches/prbs7_burst.inc
 
 # ---------------------------------------------------------------- checks
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-eye: netlist
+eye: deps netlist
 	signoff sim signoff/channel.toml eye --corner tt
 	$(PYTHON) scripts/plot_eye.py build/signoff/channel.sim.eye/spec/eye doc/eye_tt.png
 
-sweep:
+sweep: deps netlist
 	$(PYTHON) scripts/sweep.py
 
 signoff: netlist

@@ -1,4 +1,5 @@
 * ac.sp - transimpedance, bandwidth and low cutoff of the channel
+* ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
 

@@ -1,4 +1,5 @@
 * eye.sp - PRBS7 eye at 10 Gb/s, 50 uApp about the mean photocurrent
+* ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
 .include benches/prbs7.inc

@@ -1,4 +1,5 @@
 * noise.sp - input noise current of the channel from .noise
+* ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
 

@@ -1,4 +1,5 @@
 * offset.sp - input-referred offset with the offset loop closed
+* ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
 

@@ -1,4 +1,5 @@
 * offset_loop.sp - phase margin of the offset-cancellation loop, Tian probe
+* ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
 

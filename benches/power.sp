@@ -1,4 +1,5 @@
 * power.sp - supply power of the channel over a PRBS7 burst
+* ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
 .include benches/prbs7.inc

@@ -1,4 +1,5 @@
-* startup.sp - settling after EN rises, with a transimpedance check at the end
+* startup.sp - settling after EN rises, then a transimpedance step
+* ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
 

@@ -1,4 +1,5 @@
 * tia_loop.sp - phase margin of the shunt-feedback loop, Tian probe
+* ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
 

@@ -108,7 +108,9 @@ delay is about 5 us.
 With an rhigh clamp resistor the clamp never acted at ss_cold, because of
 rhigh's temperature coefficient, so it is rppd now. A clamp set at 1.25 mA at
 tt left 62 uA of residue at 1 mA, because a weak-inversion clamp on vint
-cannot tell 1.04 mA from 1.24 mA. It is set higher, and acts at 1.5 to 2 mA.
+cannot tell 1.04 mA from 1.24 mA. It is set higher. In the channel with 3 mA of light the signal sink
+settles at 2.03 mA at tt and 1.99 mA at ss_cold (120 us transient, schematic),
+against the planned 1.24 mA, so the clamp stays open in the pending list.
 
 4.5 Sink split
 --------------

@@ -13,11 +13,13 @@ import sys
 
 import numpy as np
 
+from easylight import ExtractionError
+
 DEVICE_LINE = re.compile(r"^\s*\d+\s*:\s*(q\.\S+)\s+(.*)$", re.IGNORECASE)
 MODEL       = "npn13g2_nx_vbic"
 
 
-class VceError(Exception):
+class VceError(ExtractionError):
     pass
 
 

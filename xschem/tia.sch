@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {tia.sch - shunt-feedback TIA half, cascoded CE with follower} 0 -340 0 0 0.4 0.4 {}
+T {--------------------------------------------------------
+tia.sch  Shunt-feedback TIA half, cascoded CE with follower
+--------------------------------------------------------} 0 -340 0 0 0.4 0.4 {}
 T {Q1a/b: Nx 5 each, 4 mA total, picked by the sizing sweep} 0 -120 0 0 0.2 0.2 {}
 T {Q1ca: one Nx 10 device, least substrate load on x} 400 -120 0 0 0.2 0.2 {}
 T {MP: 50 x 50 uA into the cascode node, off x} 800 -120 0 0 0.2 0.2 {}

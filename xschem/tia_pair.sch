@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {tia_pair.sch - signal and replica TIA halves with input sinks} 0 -400 0 0 0.4 0.4 {}
+T {--------------------------------------------------------
+tia_pair.sch  Signal and replica TIA halves with input sinks
+--------------------------------------------------------} 0 -400 0 0 0.4 0.4 {}
 T {XS: signal half, photodiode at in} -100 -150 0 0 0.2 0.2 {}
 T {XR: replica half, matched to XS} 300 -150 0 0 0.2 0.2 {}
 T {CREP: 0.25 pF, the photodiode capacitance} 600 -150 0 0 0.2 0.2 {}

@@ -48,6 +48,10 @@ with where it occurs.
 | Power | at most 95 mW | 57.7 mW | tt, 200 uA | schematic |
 | Model bandwidth against transistors | at most 10 % | not measured | | model not built |
 
+Mismatch is run on the offset row only, with 40 fixed seeds a corner. No
+block has been drawn or extracted and the real-number model does not exist
+yet, so the model row is not measured. These parts stand in `signoff/pending`.
+
 The noise stretch goal is missed by 2 nA. With IREF missing and EN high, the
 largest V_CE is 2.62 V (vce bench, ff_cold, schematic). No row judges this case
 because a missing reference is outside the operating conditions.
