@@ -113,6 +113,7 @@ A second reading of the plan found two more cases. Both held for the plan.
      - With the pmos source feeding x, A0 is above 60 and the TIA loop has
        about 26 degrees of margin with 60 fF at x.
      - blocks tia_phase_margin
-     - RS and CS (280 to 400 ohm with 2.4 pF) set the RF gain near 20, and
-       MP feeds the cascode node k through RKP, away from x.
+     - RS (400 ohm) and CS (2.4 pF) bring the RF load of x to 235 ohm and
+       the gain at 1 GHz near 21, and MP feeds the cascode node k through
+       RKP, away from x.
      - row tia_phase_margin (47.6 degrees at worst, ss_cold)
