@@ -9,7 +9,9 @@ The plan of the channel was reviewed before design work by reviewers who had
 only the specification and the plan. Each finding below is a failing case
 worked by hand from the plan and the kit's model cards. The table gives the
 fix and the bench row or run of this project that covers it. Rows are those
-of signoff/channel.toml, run by ``signoff run signoff/channel.toml``.
+of signoff/channel.toml, run by ``signoff run signoff/channel.toml`` on the
+schematic netlists, and every figure quoted here is from that run or from the
+sizing sweep, also on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -6,15 +6,19 @@ Design failures
 ========
 
 Each failure below was met while the channel was built. The cause and the fix
-are given, and the run that showed it is named. Runs are on the schematic
-netlists unless a section says otherwise.
+are given, with the run that showed it. Bench names are those of
+signoff/channel.toml, run with ``signoff sim`` on the schematic netlists. Block
+runs were scratch ngspice decks on the block's own SPICE or xschem netlist,
+which are not kept, and every figure in this document is from a schematic or
+SPICE netlist, none from an extracted layout.
 
 2. Input stage
 ==============
 
 2.1 Peaking from the RF-gain network
 ------------------------------------
-The first tia peaked by 5 dB at 5.6 GHz in a one-half ac run at tt. The
+The first tia peaked by 5 dB at 5.6 GHz (one-half ac block run at tt, SPICE
+netlist of the half). The
 cap_cmim of the RS and CS network was 150 fF, so its zero sat at 2.3 GHz, in
 the band, and the loop gain stepped up inside it. CS was made 2.4 pF, which
 moves the step below 200 MHz.
@@ -23,7 +27,7 @@ moves the step below 200 MHz.
 ----------------------------------------
 The input noise of one half was 0.97 uA, 44 % of it from the diode of the
 vbp reference, multiplied by the 45 to 1 mirror into Q1's collector (one-half
-.noise run at tt, 85 C). RBP and CBP now filter the gate of MP at 1.4 MHz,
+.noise block run at tt and 85 C, SPICE netlist of the half). RBP and CBP now filter the gate of MP at 1.4 MHz,
 and the half came down to 0.71 uA.
 
 2.3 Channel bandwidth at ss_hot
@@ -85,6 +89,10 @@ sink fault stopped at ff_cold, so the start-up bench runs with gmin at 1e-11.
 4. Offset loop and sinks
 ========================
 
+These figures are from block runs of the offset_loop schematic and the sinks
+against a behavioural stand-in for the rest of the channel, except where the
+channel is named.
+
 4.1 Error amplifier headroom
 ----------------------------
 A plain nmos pair into a pmos mirror had no headroom at ss_cold, where the
@@ -122,6 +130,9 @@ with "timestep too small" in QSP at a 200 ns step, and ran at 100 ns.
 5. Post-amplifier, driver and bias
 ==================================
 
+These figures are from block runs of the postamp, driver and bias schematics,
+with ideal sources in place of the TIA outputs.
+
 5.1 vcasf source in triode
 --------------------------
 A vbp-gated source for vcasf had only 0.1 to 0.45 V across it and sat in
@@ -152,8 +163,11 @@ A full input step bounced the top of the post-amplifier loads during the tail
 slew, and the off side reached 1.72 V at ff_cold. The drop resistor is 118
 ohm with 2 pF at its top, and vbn has local bypasses.
 
-6. Extractors
-=============
+6. Benches and extractors
+=========================
+
+The figures here are from the pytest cases and from ``signoff sim`` runs of
+the benches named.
 
 6.1 PRBS block size
 -------------------
@@ -172,3 +186,21 @@ to the record when it is not a whole number of periods.
 The V_CE extractor first counted npn13G2v and npn13G2l as npn13G2, and read
 only the first plot of a raw file with several analyses. It now takes the
 exact model name and joins every plot of a file.
+
+6.4 Noise band past the last point
+----------------------------------
+A decade sweep from 1 MHz to 7.77 GHz stops at 7.59 GHz, so the noise
+extractor refused the band (noise bench, tt). The sweep now runs to 10 GHz and
+the extractor integrates to 7.77 GHz.
+
+6.5 Scalar from a one-point ac run
+----------------------------------
+The offset bench indexed the result of a one-point ac run as a vector, and
+every one of the 40 samples failed (offset bench, tt). It now uses the scalar.
+
+6.6 Start-up figure of a dead channel
+-------------------------------------
+With the planted sink fault the step gave no transimpedance, db() of zero
+stopped the run, and the fault read as a crash, not a catch (startup bench,
+tt). A transimpedance below 1 mohm is now printed as 1 mohm, so every figure
+prints and the rows fail.

@@ -12,13 +12,13 @@ xloop   outp outn vso vped ibias en vccs vee                      offset_loop
 xbias   iref en vccs vcas vcasf vbp vbn vped ibias vcc vee        bias
 
 * wire loads
-xwxs    xs   vee cparasitic c=10f
-xwxr    xr   vee cparasitic c=10f
-xwpp    pp   vee cparasitic c=8f
+xwxs    xs   vee cparasitic c=10f    $ about 50 um from the TIA to the post-amplifier
+xwxr    xr   vee cparasitic c=10f    $ the same run for the replica
+xwpp    pp   vee cparasitic c=8f     $ post-amplifier abuts the driver
 xwpn    pn   vee cparasitic c=8f
-xwop    outp vee cparasitic c=20f
+xwop    outp vee cparasitic c=20f    $ about 100 um to the output pins and the loop's sense pair
 xwon    outn vee cparasitic c=20f
-xwvs    vso  vee cparasitic c=20f
+xwvs    vso  vee cparasitic c=20f    $ the loop output runs back across the channel to the sinks
 .ends channel_open
 
 * ---------------------------------------------------------------- closed loops

@@ -31,7 +31,7 @@ above 1.5 V V_CE at ff_cold} 1250 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=R2 w=10e-6 l=2.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=top}
 C {lab_pin.sym} 480 30 0 0 {name=l6 lab=outp}
-T {RL 69 ohm: gain 1.7 at low frequency} 530 -70 0 0 0.2 0.2 {}
+T {RL 69 ohm: gain 1.2 at 100 MHz into the driver} 530 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R3 w=10e-6 l=2.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -30 0 1 {name=l7 lab=top}
 C {lab_pin.sym} 960 30 0 0 {name=l8 lab=outn}

@@ -20,9 +20,9 @@ T {RS/CS: 400 ohm and 2.4 pF, RF load 235 ohm} 400 180 0 0 0.2 0.2 {}
 T {Q2/Q2c: Nx 5 follower, cascode keeps Q2 near 0.5 V} 800 180 0 0 0.2 0.2 {}
 T {QF/RFE: 1 mA follower sink at 0.2 V} 1200 180 0 0 0.2 0.2 {}
 T {RF: 800 ohm feedback, loop crossover above 4.5 GHz at ss_hot} 0 480 0 0 0.2 0.2 {}
-T {CCAS/CCASF: 0.6 pF bypass of the cascode bases}
+T {CCAS/CCASF: 0.6 pF bypass of the cascode bases} 400 480 0 0 0.2 0.2 {}
 T {RCAS: 3 k keeps an overloaded half off the shared vcas} 400 520 0 0 0.2 0.2 {}
-T {RM: 6.6 k keeps Q2c on, so m stays low when Q2 is cut off} 1600 520 0 0 0.2 0.2 {} 400 480 0 0 0.2 0.2 {}
+T {RM: 6.6 k keeps Q2c on, so m stays low when Q2 is cut off} 1600 520 0 0 0.2 0.2 {}
 T {wire loads: in 10 fF, e 5 fF, x in the channel} 800 480 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=in}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=x}
