@@ -9,7 +9,7 @@ CELLS      := tia_pair postamp driver offset_loop bias
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist patterns test eye sweep signoff check clean
+.PHONY: all deps netlist patterns test eye sweep crossed signoff check clean
 
 all: netlist
 
@@ -45,6 +45,11 @@ eye: deps netlist
 
 sweep: deps netlist
 	$(PYTHON) scripts/sweep.py
+
+# every bench once at each crossed corner; STAGE names the table in doc/crossed
+STAGE ?= current
+crossed: netlist
+	$(PYTHON) scripts/crossed.py $(STAGE)
 
 signoff: netlist
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -19,11 +19,19 @@ let limit = zt_mid - 3
 meas ac f_high when ztdb=limit fall=last
 meas ac f_low when ztdb=limit rise=1
 
+* peaking above, and dip below, the 100 MHz value
+meas ac zt_peak max ztdb from=100e6 to=50e9
+meas ac zt_dip min ztdb from=300e3 to=100e6
+
 * figures
 let bw_ghz    = f_high/1e9
 let f_low_khz = f_low/1e3
+let peak_db   = zt_peak-zt_mid
+let dip_db    = zt_mid-zt_dip
 echo "zt_dbohm = $&zt_mid"
 echo "bw_ghz = $&bw_ghz"
 echo "f_low_khz = $&f_low_khz"
+echo "peak_db = $&peak_db"
+echo "dip_db = $&dip_db"
 .endc
 .end

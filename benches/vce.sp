@@ -24,11 +24,5 @@ write vce_off.raw
 tran 20n 110.026u 0 20n
 write vce_run.raw
 
-* reference missing, printed for the datasheet only; a transient from zero
-* because the operating point without IREF does not converge
-alter iref dc=0
-alter rref resistance=1e12
-tran 20n 20u 0 20n uic
-write vce_noiref.raw
 .endc
 .end

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+# ============================================================================
+# crossed.py - channel benches at the crossed corners
+# ============================================================================
+"""Run every bench of the channel once at each crossed corner.
+
+Each corner of scripts/crossed.toml that is not a corner of the locked limits
+gets one ``signoff sim`` of all benches. The verdict on each row is the one
+that signoff sim prints, copied into doc/crossed/STAGE.csv with the worst
+value and where it occurs. A corner whose run stops is written as such.
+"""
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parents[1]
+CONFIG  = "scripts/crossed.toml"
+LOCKED  = "signoff/channel.limits.toml"
+CHANNEL = "signoff/channel.toml"
+
+ROW_LINE    = re.compile(r"^row (\S+), (met|missed) on the (\w+): (.*)$")
+FIGURE_LINE = re.compile(r"^(\S+) (\S+)(?: \S+)*: (.*)$")
+
+
+# ---------------------------------------------------------------- configuration
+def crossed_corners():
+    locked = tomllib.loads((ROOT / LOCKED).read_text())
+    crossed = tomllib.loads((ROOT / CONFIG).read_text())
+    names = {corner["name"] for corner in locked["corner"]}
+    return [corner for corner in crossed["corner"] if corner["name"] not in names]
+
+
+def bench_names():
+    channel = tomllib.loads((ROOT / CHANNEL).read_text())
+    return [bench["name"] for bench in channel["bench"] if bench["name"] != "model"]
+
+
+def describe(corner):
+    parts = [f"{corner['process']} MOS", f"{corner['vdd']} V", f"{corner['temp']} C"]
+    for key in ("hbt", "res", "cap"):
+        parts.append(f"{key} {corner.get(key, 'typ')}")
+    return ", ".join(parts)
+
+
+# ---------------------------------------------------------------- runs
+def run_corner(corner, benches, stage, cores):
+    out = ROOT / "build" / "crossed" / stage / corner["name"]
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner["name"],
+               "--out", str(out.relative_to(ROOT)), "-j", str(cores)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out.parent).mkdir(parents=True, exist_ok=True)
+    (out.parent / f"{corner['name']}.log").write_text(result.stdout + result.stderr)
+    return result
+
+
+def rows_of(text, corner, benches):
+    """Rows judged by signoff sim, then the figures of benches that no row judges."""
+    rows = []
+    judged = set()
+    for line in text.splitlines():
+        match = ROW_LINE.match(line)
+        if match:
+            name, verdict, netlist, rest = match.groups()
+            value, _, where = rest.partition(" at ")
+            rows.append([corner, name, verdict, netlist, value.strip(), where.strip()])
+            judged.add(name)
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in benches or match.group(2) != corner:
+            continue
+        bench = match.group(1)
+        for pair in match.group(3).split(", "):
+            figure, _, value = pair.partition("=")
+            if f"{bench}.{figure}" in UNJUDGED:
+                rows.append([corner, f"{bench}.{figure}", "printed", "", value, line.split(":")[0]])
+    return rows
+
+
+# figures that the datasheet reports and no row judges
+UNJUDGED = {"vce_noiref.vce_noiref_v"}
+
+
+# ---------------------------------------------------------------- main
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("stage", help="name of the table, such as before, after or extracted")
+    parser.add_argument("-j", "--cores", type=int, default=8)
+    args = parser.parse_args()
+
+    benches = bench_names()
+    table = []
+    failed = 0
+    for corner in crossed_corners():
+        print(f"crossed: {corner['name']} ({describe(corner)})", flush=True)
+        result = run_corner(corner, benches, args.stage, args.cores)
+        rows = rows_of(result.stdout + result.stderr, corner["name"], benches)
+        if result.returncode != 0 or not rows:
+            tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
+            rows.append([corner["name"], "run", "stopped", "", f"exit {result.returncode}", tail[0]])
+            failed += 1
+        table.extend(rows)
+        for row in rows:
+            print("   ", "  ".join(row[1:]))
+
+    path = ROOT / "doc" / "crossed" / f"{args.stage}.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["Corner", "Row", "Result", "Netlist", "Worst", "Where"])
+        writer.writerows(table)
+    print(f"crossed: wrote {path.relative_to(ROOT)}, {failed} corner runs stopped")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
