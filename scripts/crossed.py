@@ -23,7 +23,7 @@ CONFIG  = "scripts/crossed.toml"
 LOCKED  = "signoff/channel.limits.toml"
 CHANNEL = "signoff/channel.toml"
 
-ROW_LINE    = re.compile(r"^row (\S+), (met|missed) on the (\w+): (.*)$")
+ROW_LINE    = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the (\w+))?: (.*)$")
 FIGURE_LINE = re.compile(r"^(\S+) (\S+)(?: \S+)*: (.*)$")
 
 
@@ -54,7 +54,7 @@ def run_corner(corner, benches, stage, cores):
                "--out", str(out.relative_to(ROOT)), "-j", str(cores)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent).mkdir(parents=True, exist_ok=True)
-    (out.parent / f"{corner['name']}.log").write_text(result.stdout + result.stderr)
+    (out.parent / f"{corner['name']}.log").write_text(f"exit {result.returncode}\n" + result.stdout + result.stderr)
     return result
 
 
@@ -66,8 +66,9 @@ def rows_of(text, corner, benches):
         match = ROW_LINE.match(line)
         if match:
             name, verdict, netlist, rest = match.groups()
-            value, _, where = rest.partition(" at ")
-            rows.append([corner, name, verdict, netlist, value.strip(), where.strip()])
+            value, _, where = rest.partition(f" at {corner}")
+            where = (corner + where).strip() if where else ""
+            rows.append([corner, name, verdict, netlist or "", value.strip(), where])
             judged.add(name)
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
@@ -90,6 +91,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("stage", help="name of the table, such as before, after or extracted")
     parser.add_argument("-j", "--cores", type=int, default=8)
+    parser.add_argument("--from-logs", action="store_true",
+                        help="read the logs of an earlier run of the stage instead of running")
     args = parser.parse_args()
 
     benches = bench_names()
@@ -97,11 +100,20 @@ def main():
     failed = 0
     for corner in crossed_corners():
         print(f"crossed: {corner['name']} ({describe(corner)})", flush=True)
-        result = run_corner(corner, benches, args.stage, args.cores)
-        rows = rows_of(result.stdout + result.stderr, corner["name"], benches)
-        if result.returncode != 0 or not rows:
-            tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
-            rows.append([corner["name"], "run", "stopped", "", f"exit {result.returncode}", tail[0]])
+        if args.from_logs:
+            log = ROOT / "build" / "crossed" / args.stage / f"{corner['name']}.log"
+            first, _, text = log.read_text().partition("\n")
+            code = int(first.split()[1]) if first.startswith("exit ") else 0
+            text = text if first.startswith("exit ") else first + "\n" + text
+        else:
+            result = run_corner(corner, benches, args.stage, args.cores)
+            text, code = result.stdout + result.stderr, result.returncode
+        rows = rows_of(text, corner["name"], benches)
+        # signoff sim ends every finished run with this line, and exits 1
+        # when a row is missed
+        if code not in (0, 1) or not rows or "Not a sign-off." not in text:
+            tail = text.strip().splitlines()[-1:] or ["no output"]
+            rows.append([corner["name"], "run", "stopped", "", f"exit {code}", tail[0]])
             failed += 1
         table.extend(rows)
         for row in rows:
