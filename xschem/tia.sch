@@ -17,9 +17,11 @@ C {sg13g2_pr/rppd.sym} 1600 -200 0 0 {name=RKP w=2e-6 l=1.2e-6 model=rppd body=v
 C {lab_pin.sym} 1600 -230 0 0 {name=l51 lab=kp}
 C {lab_pin.sym} 1600 -170 0 0 {name=l52 lab=k}
 T {RS/CS: 400 ohm and 2.4 pF, RF load 235 ohm} 400 180 0 0 0.2 0.2 {}
-T {Q2/Q2c: Nx 5 follower, cascode keeps Q2 near 0.5 V} 800 180 0 0 0.2 0.2 {}
+T {Q2/Q2c: Nx 5 follower, cascode keeps Q2 near 0.5 V
+Q2c Nx 10: the lower V_BE keeps its V_CE near 1.4 V at 85 C, 2.625 V} 800 180 0 0 0.2 0.2 {}
 T {QF/RFE: 1 mA follower sink at 0.2 V} 1200 180 0 0 0.2 0.2 {}
-T {RF: 800 ohm feedback, loop crossover above 4.5 GHz at ss_hot} 0 480 0 0 0.2 0.2 {}
+T {RF: 800 ohm feedback, loop crossover above 4.5 GHz at ss_hot
+1 % longer than swept, to make up the gain lost to the replica filter} 0 480 0 0 0.2 0.2 {}
 T {CCAS/CCASF: 0.6 pF bypass of the cascode bases} 400 480 0 0 0.2 0.2 {}
 T {RCAS: 3 k keeps an overloaded half off the shared vcas} 400 520 0 0 0.2 0.2 {}
 T {RM: 6.6 k keeps Q2c on, so m stays low when Q2 is cut off} 1600 520 0 0 0.2 0.2 {}
@@ -74,7 +76,7 @@ C {lab_pin.sym} 820 70 0 1 {name=l31 lab=m}
 C {lab_pin.sym} 780 100 0 0 {name=l32 lab=x}
 C {lab_pin.sym} 820 130 0 1 {name=l33 lab=e}
 C {lab_pin.sym} 820 100 0 1 {name=l34 lab=vee}
-C {sg13g2_pr/npn13G2.sym} 1000 100 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 1000 100 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1020 70 0 1 {name=l35 lab=vccs}
 C {lab_pin.sym} 980 100 0 0 {name=l36 lab=vcasf}
 C {lab_pin.sym} 1020 130 0 1 {name=l37 lab=m}
@@ -87,7 +89,7 @@ C {lab_pin.sym} 1220 100 0 1 {name=l42 lab=vee}
 C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=RFE w=5e-6 l=3.6e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 70 0 0 {name=l43 lab=ef}
 C {lab_pin.sym} 1400 130 0 0 {name=l44 lab=vee}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RF w=1e-6 l=2.8e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RF w=1e-6 l=2.84e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l45 lab=f}
 C {lab_pin.sym} 0 430 0 0 {name=l46 lab=in}
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CCAS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -102,16 +104,17 @@ C {lab_pin.sym} 1000 430 0 0 {name=l54 lab=vee}
 C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CWE model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 0 {name=l55 lab=e}
 C {lab_pin.sym} 1200 430 0 0 {name=l56 lab=vee}
-T {QK/RK1/RK2: clamps k near 1.2 V when overload cuts Q1 off} 1200 -20 0 0 0.2 0.2 {}
+T {QK/RK1/RK2: clamps k near 1.2 V when overload cuts Q1 off
+2 k and 6.6 k, low enough that QK's base keeps up with k's edge} 1200 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 -200 0 0 {name=QK model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1820 -230 0 1 {name=l57 lab=k}
 C {lab_pin.sym} 1780 -200 0 0 {name=l58 lab=kb}
 C {lab_pin.sym} 1820 -170 0 1 {name=l59 lab=vee}
 C {lab_pin.sym} 1820 -200 0 1 {name=l60 lab=vee}
-C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=RK1 w=0.5e-6 l=11.28e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=RK1 w=0.5e-6 l=3.64e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -230 0 0 {name=l61 lab=k}
 C {lab_pin.sym} 2000 -170 0 0 {name=l62 lab=kb}
-C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RK2 w=0.5e-6 l=38.2e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RK2 w=0.5e-6 l=12.73e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -230 0 0 {name=l63 lab=kb}
 C {lab_pin.sym} 2200 -170 0 0 {name=l64 lab=vee}
 C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RCAS w=0.5e-6 l=5.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
@@ -120,3 +123,7 @@ C {lab_pin.sym} 1400 430 0 0 {name=l66 lab=vcl}
 C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RM w=0.5e-6 l=12.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 370 0 0 {name=l67 lab=m}
 C {lab_pin.sym} 1600 430 0 0 {name=l68 lab=vee}
+T {CF: 4.9 fF across RF, a loop zero near 40 GHz for phase margin} 1800 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=CF model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 0 {name=l69 lab=f}
+C {lab_pin.sym} 1800 430 0 0 {name=l70 lab=in}

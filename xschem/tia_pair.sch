@@ -42,7 +42,7 @@ C {lab_pin.sym} 300 -40 0 0 {name=l12 lab=vcas}
 C {lab_pin.sym} 300 0 0 0 {name=l13 lab=vcasf}
 C {lab_pin.sym} 300 40 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 300 80 0 0 {name=l15 lab=vbn}
-C {lab_pin.sym} 500 -80 0 1 {name=l16 lab=xr}
+C {lab_pin.sym} 500 -80 0 1 {name=l16 lab=xrf}
 C {lab_pin.sym} 500 -40 0 1 {name=l17 lab=er}
 C {lab_pin.sym} 500 0 0 1 {name=l18 lab=fr}
 C {lab_pin.sym} 500 40 0 1 {name=l19 lab=vccs}
@@ -94,3 +94,12 @@ C {lab_pin.sym} 550 630 0 0 {name=l55 lab=vee}
 C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=CSP model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 570 0 0 {name=l56 lab=vped}
 C {lab_pin.sym} 700 630 0 0 {name=l57 lab=vee}
+T {RXF/CXF: 264 ohm and 1.95 pF, 310 MHz low-pass on the replica output
+keeps its noise out of the post-amplifier. CXF returns to vee,
+because the TIA loop holds x steady against vee, not vccs} 900 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RXF w=4e-6 l=3.8e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -30 0 0 {name=l58 lab=xrf}
+C {lab_pin.sym} 900 30 0 0 {name=l59 lab=xr}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=CXF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=l60 lab=xr}
+C {lab_pin.sym} 1100 30 0 0 {name=l61 lab=vee}
