@@ -5,7 +5,7 @@
 
 ipd     vcc  pda  dc 0
 ven     enx  0    {vdd}
-xdut    in outp outn iref en vcc 0 e e er er vso vsi channel_open
+xdut    in outp outn iref en vcc 0 e e er er vso vsi ref ref channel_open
 
 * probe between the loop output (vso) and the sink drive (vsi)
 vprobe  vso  vsi  dc 0 ac 0

@@ -5,7 +5,7 @@
 
 ipd     vcc  pda  dc 0
 ven     enx  0    {vdd}
-xdut    in outp outn iref en vcc 0 es fs er er vs vs channel_open
+xdut    in outp outn iref en vcc 0 es fs er er vs vs ref ref channel_open
 
 * probe between the follower (es) and the feedback resistor (fs)
 vprobe  es   fs   dc 0 ac 0

@@ -4,12 +4,12 @@
 * schematics. Wire loads between blocks are kit cparasitic instances.
 
 * ---------------------------------------------------------------- open loops
-.subckt channel_open in outp outn iref en vcc vee es fs er fr vso vsi
+.subckt channel_open in outp outn iref en vcc vee es fs er fr vso vsi rfc rfd
 xcore   in xs xr es fs er fr vsi vped vcas vcasf vbp vbn vccs vee tia_pair
 xpost   xr xs pp pn vbn vccs vee                                  postamp
 xdrive  pp pn outp outn vbn vccs vee                              driver
 xloop   outp outn vso vped ibias en vccs vee                      offset_loop
-xbias   iref en vccs vcas vcasf vbp vbn vped ibias vcc vee        bias
+xbias   iref en vccs vcas vcasf vbp vbn vped ibias vcc vee rfc rfd bias
 
 * wire loads
 xwxs    xs   vee cparasitic c=10f    $ about 50 um from the TIA to the post-amplifier
@@ -23,5 +23,5 @@ xwvs    vso  vee cparasitic c=20f    $ the loop output runs back across the chan
 
 * ---------------------------------------------------------------- closed loops
 .subckt channel in outp outn iref en vcc vee
-xopen   in outp outn iref en vcc vee e e er er vsink vsink channel_open
+xopen   in outp outn iref en vcc vee e e er er vsink vsink ref ref channel_open
 .ends channel

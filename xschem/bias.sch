@@ -18,6 +18,8 @@ C {opin.sym} -40 -20 0 0 {name=p8 lab=vped}
 C {iopin.sym} -40 20 0 0 {name=p9 lab=ibias}
 C {iopin.sym} -40 60 0 0 {name=p10 lab=vcc}
 C {iopin.sym} -40 100 0 0 {name=p11 lab=vee}
+C {iopin.sym} -40 140 0 0 {name=p12 lab=ref_c}
+C {iopin.sym} -40 180 0 0 {name=p13 lab=ref_d}
 T {--------------------------------------------------------
 Enable buffer and supply header
 --------------------------------------------------------} 320 -400 0 0 0.3 0.3 {}
@@ -96,20 +98,22 @@ T {2 kohm unit, 0.2 V} 560 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 480 250 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 500 220 0 1 {name=l43 lab=iref}
 C {lab_pin.sym} 460 250 0 0 {name=l44 lab=iref}
-C {lab_pin.sym} 500 280 0 1 {name=l45 lab=ref_c}
+C {lab_pin.sym} 500 280 0 1 {name=l45 lab=ref_d}
 C {lab_pin.sym} 500 250 0 1 {name=l46 lab=vee}
 T {diode in series holds V_CE of Q1 near one V_BE,
-also while Q1 is still starved at start-up} 530 180 0 0 0.2 0.2 {}
+also while Q1 is still starved at start-up.
+ref_c and ref_d are joined in the channel and
+opened by the loop-gain testbench} 530 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 960 450 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 980 420 0 1 {name=l47 lab=helper_c}
 C {lab_pin.sym} 940 450 0 0 {name=l48 lab=iref}
 C {lab_pin.sym} 980 480 0 1 {name=l49 lab=vbn}
 C {lab_pin.sym} 980 450 0 1 {name=l50 lab=vee}
 T {beta helper for 20 uA of sink base current} 1010 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 990 300 0 0 {name=R3 w=1e-6 l=7.44e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 990 300 0 0 {name=R3 w=1e-6 l=14.88e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 990 270 0 1 {name=l51 lab=vccs}
 C {lab_pin.sym} 990 330 0 0 {name=l52 lab=helper_c}
-T {2 kohm: V_CE of Q2 below 1.5 V} 1040 230 0 0 0.2 0.2 {}
+T {4 kohm: V_CE of Q2 near 1.2 V at ff, 85 C} 1040 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 990 630 0 0 {name=R4 w=1e-6 l=30.6e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 990 600 0 1 {name=l53 lab=vbn}
 C {lab_pin.sym} 990 660 0 0 {name=l54 lab=vee}
@@ -162,10 +166,10 @@ C {sg13g2_pr/rppd.sym} 1630 1930 0 0 {name=R10 w=1e-6 l=7.44e-6 model=rppd body=
 C {lab_pin.sym} 1630 1900 0 1 {name=l77 lab=low_e}
 C {lab_pin.sym} 1630 1960 0 0 {name=l78 lab=vee}
 T {2 kohm unit} 1680 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1630 1600 0 0 {name=R11 w=1e-6 l=15.15e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1630 1600 0 0 {name=R11 w=1e-6 l=18.9e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1630 1570 0 1 {name=l79 lab=vbp_low}
 C {lab_pin.sym} 1630 1630 0 0 {name=l80 lab=low_c}
-T {4 kohm: V_CE of Q8 below 1.5 V} 1680 1530 0 0 0.2 0.2 {}
+T {5 kohm: V_CE of Q8 near 1.3 V at ff, 85 C} 1680 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 1750 0 0 {name=M13 l=1u w=10u ng=2 m=20 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 1780 0 1 {name=l81 lab=vbp_low}
 C {lab_pin.sym} 1100 1750 0 0 {name=l82 lab=vbp_low}
@@ -227,7 +231,7 @@ T {--------------------------------------------------------
 ibias
 --------------------------------------------------------} 3040 800 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 3200 1150 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3220 1120 0 1 {name=l113 lab=ibias}
+C {lab_pin.sym} 3220 1120 0 1 {name=l113 lab=ibias_c}
 C {lab_pin.sym} 3180 1150 0 0 {name=l114 lab=vbn}
 C {lab_pin.sym} 3220 1180 0 1 {name=l115 lab=ibias_e}
 C {lab_pin.sym} 3220 1150 0 1 {name=l116 lab=vee}
@@ -236,6 +240,12 @@ C {sg13g2_pr/rppd.sym} 3230 1330 0 0 {name=R9 w=0.5e-6 l=49.8e-6 model=rppd body
 C {lab_pin.sym} 3230 1300 0 1 {name=l117 lab=ibias_e}
 C {lab_pin.sym} 3230 1360 0 0 {name=l118 lab=vee}
 T {26 kohm: 0.26 V at 10 uA} 3280 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3230 950 0 0 {name=RC7 w=0.5e-6 l=61.3e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3230 920 0 1 {name=l131 lab=ibias}
+C {lab_pin.sym} 3230 980 0 1 {name=l132 lab=ibias_c}
+T {32 kohm takes 0.32 V off Q7. ibias sits one V_SG of the
+offset loop's wide pmos diode below vccs, which leaves
+Q7 1.5 V at ff and 85 C without it} 3280 860 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 Wire loads
 --------------------------------------------------------} 3680 250 0 0 0.3 0.3 {}

@@ -125,85 +125,124 @@ C {lab_pin.sym} 820 1560 0 0 {name=l72 lab=ibias}
 C {lab_pin.sym} 860 1530 0 1 {name=l73 lab=vccs}
 C {lab_pin.sym} 860 1560 0 1 {name=l74 lab=vccs}
 T {pmos follower drives the sink bases} 1320 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1560 0 0 {name=MSF l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1560 0 0 {name=MSF l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1590 0 1 {name=l75 lab=vee}
 C {lab_pin.sym} 1240 1560 0 0 {name=l76 lab=vlev}
 C {lab_pin.sym} 1280 1530 0 1 {name=l77 lab=vsink}
 C {lab_pin.sym} 1280 1560 0 1 {name=l78 lab=vsink}
-T {---- start-up preset and clamp ----} 0 1960 0 0 0.35 0.35 {}
-T {replica of MSF at 1 uA} 60 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MR1 l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2110 0 1 {name=l79 lab=hlow}
-C {lab_pin.sym} -20 2080 0 0 {name=l80 lab=hlow}
-C {lab_pin.sym} 20 2050 0 1 {name=l81 lab=vped}
-C {lab_pin.sym} 20 2080 0 1 {name=l82 lab=vped}
+T {---- start-up preset ----} 0 1960 0 0 0.35 0.35 {}
+T {replica of MSF at its density, 4 uA} 60 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 1 {name=l201 lab=hlow}
+C {lab_pin.sym} -20 2080 0 0 {name=l202 lab=hlow}
+C {lab_pin.sym} 20 2050 0 1 {name=l203 lab=vped}
+C {lab_pin.sym} 20 2080 0 1 {name=l204 lab=vped}
 T {replica of MNF, 9 uA so the preset charges CINT quickly} 480 2000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 2080 0 0 {name=MR2 l=1u w=45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2050 0 1 {name=l83 lab=vhold}
-C {lab_pin.sym} 400 2080 0 0 {name=l84 lab=vhold}
-C {lab_pin.sym} 440 2110 0 1 {name=l85 lab=hlow}
-C {lab_pin.sym} 440 2080 0 1 {name=l86 lab=vee}
-T {10 uA, draws 1 uA from vped} 900 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2080 0 0 {name=MNH l=8u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 2050 0 1 {name=l87 lab=hlow}
-C {lab_pin.sym} 820 2080 0 0 {name=l88 lab=nbias}
-C {lab_pin.sym} 860 2110 0 1 {name=l89 lab=vee}
-C {lab_pin.sym} 860 2080 0 1 {name=l90 lab=vee}
-T {clamp step above the dark point, rppd for its low temperature coefficient} 1320 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 2080 0 0 {name=RCL w=0.5e-6 l=200u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 2050 0 0 {name=l91 lab=gtop}
-C {lab_pin.sym} 1260 2110 0 0 {name=l92 lab=vhold}
-T {10 uA, 9 uA of it through RCL} 1740 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2080 0 0 {name=MPG l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 2110 0 1 {name=l93 lab=gtop}
-C {lab_pin.sym} 1660 2080 0 0 {name=l94 lab=ibias}
-C {lab_pin.sym} 1700 2050 0 1 {name=l95 lab=vccs}
-C {lab_pin.sym} 1700 2080 0 1 {name=l96 lab=vccs}
-T {replica of MCL at 1 uA} 60 2260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2340 0 0 {name=MR3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 1 {name=l97 lab=gcl}
-C {lab_pin.sym} -20 2340 0 0 {name=l98 lab=gcl}
-C {lab_pin.sym} 20 2310 0 1 {name=l99 lab=gtop}
-C {lab_pin.sym} 20 2340 0 1 {name=l100 lab=gtop}
-T {1 uA for MR3} 480 2260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2340 0 0 {name=MNG l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2310 0 1 {name=l101 lab=gcl}
-C {lab_pin.sym} 400 2340 0 0 {name=l102 lab=nbias}
-C {lab_pin.sym} 440 2370 0 1 {name=l103 lab=vee}
-C {lab_pin.sym} 440 2340 0 1 {name=l104 lab=vee}
-T {clamp, twice MR3 so it beats the 0.5 uA slew current} 900 2260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2340 0 0 {name=MCL l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 2370 0 1 {name=l105 lab=vee}
-C {lab_pin.sym} 820 2340 0 0 {name=l106 lab=gcl}
-C {lab_pin.sym} 860 2310 0 1 {name=l107 lab=vint}
-C {lab_pin.sym} 860 2340 0 1 {name=l108 lab=vint}
-T {800 kohm start-up delay} 1320 2260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1260 2340 0 0 {name=RD w=0.5e-6 l=294u model=rhigh body=vee spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 2310 0 0 {name=l109 lab=en}
-C {lab_pin.sym} 1260 2370 0 0 {name=l110 lab=dly}
-T {8 pF start-up delay} 1740 2260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 2340 0 0 {name=CD model=cap_cmim w=50u l=107u m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 2310 0 0 {name=l111 lab=dly}
-C {lab_pin.sym} 1680 2370 0 0 {name=l112 lab=vee}
-T {long to limit crowbar current} 60 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=MIP l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2630 0 1 {name=l113 lab=hold}
-C {lab_pin.sym} -20 2600 0 0 {name=l114 lab=dly}
-C {lab_pin.sym} 20 2570 0 1 {name=l115 lab=vccs}
-C {lab_pin.sym} 20 2600 0 1 {name=l116 lab=vccs}
-T {long to limit crowbar current} 480 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2600 0 0 {name=MIN l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2570 0 1 {name=l117 lab=hold}
-C {lab_pin.sym} 400 2600 0 0 {name=l118 lab=dly}
-C {lab_pin.sym} 440 2630 0 1 {name=l119 lab=vee}
-C {lab_pin.sym} 440 2600 0 1 {name=l120 lab=vee}
-T {preset switch, on while hold is high} 900 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2600 0 0 {name=MSW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 2570 0 1 {name=l121 lab=vint}
-C {lab_pin.sym} 820 2600 0 0 {name=l122 lab=hold}
-C {lab_pin.sym} 860 2630 0 1 {name=l123 lab=vhold}
-C {lab_pin.sym} 860 2600 0 1 {name=l124 lab=vee}
-T {---- wire loads ----} 0 3000 0 0 0.35 0.35 {}
+C {lab_pin.sym} 440 2050 0 1 {name=l205 lab=vhold}
+C {lab_pin.sym} 400 2080 0 0 {name=l206 lab=vhold}
+C {lab_pin.sym} 440 2110 0 1 {name=l207 lab=hlow}
+C {lab_pin.sym} 440 2080 0 1 {name=l208 lab=vee}
+T {13 uA: MR1 and MR2 together} 900 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2080 0 0 {name=MNH l=8u w=52u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2050 0 1 {name=l209 lab=hlow}
+C {lab_pin.sym} 820 2080 0 0 {name=l210 lab=nbias}
+C {lab_pin.sym} 860 2110 0 1 {name=l211 lab=vee}
+C {lab_pin.sym} 860 2080 0 1 {name=l212 lab=vee}
+T {9 uA for MR2} 1320 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2080 0 0 {name=MPH l=4u w=36u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2110 0 1 {name=l213 lab=vhold}
+C {lab_pin.sym} 1240 2080 0 0 {name=l214 lab=ibias}
+C {lab_pin.sym} 1280 2050 0 1 {name=l215 lab=vccs}
+C {lab_pin.sym} 1280 2080 0 1 {name=l216 lab=vccs}
+T {800 kohm start-up delay} 60 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 2340 0 0 {name=RD w=0.5e-6 l=294u model=rhigh body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2310 0 0 {name=l217 lab=en}
+C {lab_pin.sym} 0 2370 0 0 {name=l218 lab=dly}
+T {8 pF start-up delay} 480 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2340 0 0 {name=CD model=cap_cmim w=50u l=107u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 2310 0 0 {name=l219 lab=dly}
+C {lab_pin.sym} 420 2370 0 0 {name=l220 lab=vee}
+T {long to limit crowbar current} 900 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2340 0 0 {name=MIP l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2370 0 1 {name=l221 lab=hold}
+C {lab_pin.sym} 820 2340 0 0 {name=l222 lab=dly}
+C {lab_pin.sym} 860 2310 0 1 {name=l223 lab=vccs}
+C {lab_pin.sym} 860 2340 0 1 {name=l224 lab=vccs}
+T {long to limit crowbar current} 1320 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2340 0 0 {name=MIN l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2310 0 1 {name=l225 lab=hold}
+C {lab_pin.sym} 1240 2340 0 0 {name=l226 lab=dly}
+C {lab_pin.sym} 1280 2370 0 1 {name=l227 lab=vee}
+C {lab_pin.sym} 1280 2340 0 1 {name=l228 lab=vee}
+T {preset switch, on while hold is high} 1740 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2340 0 0 {name=MSW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2310 0 1 {name=l229 lab=vint}
+C {lab_pin.sym} 1660 2340 0 0 {name=l230 lab=hold}
+C {lab_pin.sym} 1700 2370 0 1 {name=l231 lab=vhold}
+C {lab_pin.sym} 1700 2340 0 1 {name=l232 lab=vee}
+T {holds vlev low while hold is high, so MSF keeps vsink near the dark point} 2160 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2340 0 0 {name=MHV l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2310 0 1 {name=l233 lab=vlev}
+C {lab_pin.sym} 2080 2340 0 0 {name=l234 lab=hold}
+C {lab_pin.sym} 2120 2370 0 1 {name=l235 lab=vee}
+C {lab_pin.sym} 2120 2340 0 1 {name=l236 lab=vee}
+T {---- integrator clamp ----} 0 2520 0 0 0.35 0.35 {}
+T {sets the clamp 0.62 V above vped on the vsink scale,
+rppd like RSO so the step tracks the level shift of the sinks} 60 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2640 0 0 {name=RCL w=0.5e-6 l=300u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2610 0 0 {name=l237 lab=vtop}
+C {lab_pin.sym} 0 2670 0 0 {name=l238 lab=vped}
+T {5 uA: 4 uA through RCL, 1 uA for MRT} 480 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2640 0 0 {name=MPG l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 2670 0 1 {name=l239 lab=vtop}
+C {lab_pin.sym} 400 2640 0 0 {name=l240 lab=ibias}
+C {lab_pin.sym} 440 2610 0 1 {name=l241 lab=vccs}
+C {lab_pin.sym} 440 2640 0 1 {name=l242 lab=vccs}
+T {replica of MSF at 1 uA} 900 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2640 0 0 {name=MRT l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2670 0 1 {name=l243 lab=htop}
+C {lab_pin.sym} 820 2640 0 0 {name=l244 lab=htop}
+C {lab_pin.sym} 860 2610 0 1 {name=l245 lab=vtop}
+C {lab_pin.sym} 860 2640 0 1 {name=l246 lab=vtop}
+T {3 uA: MRT and MRN} 1320 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2640 0 0 {name=MNS l=8u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2610 0 1 {name=l247 lab=htop}
+C {lab_pin.sym} 1240 2640 0 0 {name=l248 lab=nbias}
+C {lab_pin.sym} 1280 2670 0 1 {name=l249 lab=vee}
+C {lab_pin.sym} 1280 2640 0 1 {name=l250 lab=vee}
+T {copy of MNF at its 2 uA, bulk at vee as MNF} 1740 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2640 0 0 {name=MRN l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2610 0 1 {name=l251 lab=vcl}
+C {lab_pin.sym} 1660 2640 0 0 {name=l252 lab=vcl}
+C {lab_pin.sym} 1700 2670 0 1 {name=l253 lab=htop}
+C {lab_pin.sym} 1700 2640 0 1 {name=l254 lab=vee}
+T {2.5 uA: MRN and MR3} 60 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2900 0 0 {name=MPT l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2930 0 1 {name=l255 lab=vcl}
+C {lab_pin.sym} -20 2900 0 0 {name=l256 lab=ibias}
+C {lab_pin.sym} 20 2870 0 1 {name=l257 lab=vccs}
+C {lab_pin.sym} 20 2900 0 1 {name=l258 lab=vccs}
+T {replica of MCL at 0.5 uA} 480 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2900 0 0 {name=MR3 l=2u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 2930 0 1 {name=l259 lab=gcl}
+C {lab_pin.sym} 400 2900 0 0 {name=l260 lab=gcl}
+C {lab_pin.sym} 440 2870 0 1 {name=l261 lab=vcl}
+C {lab_pin.sym} 440 2900 0 1 {name=l262 lab=vcl}
+T {0.5 uA for MR3} 900 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2900 0 0 {name=MNG l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2870 0 1 {name=l263 lab=gcl}
+C {lab_pin.sym} 820 2900 0 0 {name=l264 lab=nbias}
+C {lab_pin.sym} 860 2930 0 1 {name=l265 lab=vee}
+C {lab_pin.sym} 860 2900 0 1 {name=l266 lab=vee}
+T {clamp. W/L 20 keeps it in weak inversion, so it draws
+under 40 nA until vint is within 0.1 V of the clamp level} 1320 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2900 0 0 {name=MCL l=2u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2930 0 1 {name=l267 lab=vee}
+C {lab_pin.sym} 1240 2900 0 0 {name=l268 lab=gcl}
+C {lab_pin.sym} 1280 2870 0 1 {name=l269 lab=vint}
+C {lab_pin.sym} 1280 2900 0 1 {name=l270 lab=vint}
+T {---- wire loads ----} 0 3200 0 0 0.35 0.35 {}
 T {sp wire, 5f} 60 3040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3120 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 3090 0 0 {name=l125 lab=sp}
