@@ -8,10 +8,12 @@ XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS      := tia_pair postamp driver offset_loop bias
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NEIGHBOURS := $(patsubst %,build/netlist/plain/%.spice,$(filter-out tia_pair,$(CELLS)))
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
-.PHONY: all deps netlist patterns test eye sweep crossed signoff check clean
+.PHONY: all deps netlist layout plot patterns test eye sweep crossed signoff check clean
 
-all: netlist
+all: netlist layout
 
 # ---------------------------------------------------------------- set-up
 deps:
@@ -26,6 +28,22 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	    -o $(CURDIR)/build/netlist $*.sch
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# the drawn pair's bench takes its neighbours as plain subcircuits
+build/netlist/plain/%.spice: build/netlist/%.spice
+	@mkdir -p build/netlist/plain
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+# ---------------------------------------------------------------- layout
+layout: build/gds/tia_pair.gds
+
+build/gds/tia_pair.gds: layout/tia_pair.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/tia_pair.py -rd out=$@
+
+# the committed picture of the drawn pair
+plot: build/gds/tia_pair.gds
+	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd cell=tia_pair -rd png=doc/tia_pair_layout.png
 
 # ---------------------------------------------------------------- stimuli
 # the pattern files are generated and committed; this rule remakes them
@@ -51,7 +69,7 @@ STAGE ?= current
 crossed: netlist
 	$(PYTHON) scripts/crossed.py $(STAGE)
 
-signoff: netlist
+signoff: netlist layout $(NEIGHBOURS)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: netlist test signoff

@@ -124,7 +124,7 @@ def mim(cell, width, length, x, y):
     return device
 
 
-def pmos(cell, width, length, fingers, x, y):
+def pmos(cell, width, length, fingers, x, y, tap_below=True):
     """sg13_hv pmos with a gate strap on top and an n-well tap row above it.
 
     Returns the device with its source/drain strips (alternating, source
@@ -148,13 +148,34 @@ def pmos(cell, width, length, fingers, x, y):
 
     # well taps above and below, well and thick oxide over them all
     taps = []
-    for ty in (top + 1.4, y - 2.4):
+    for ty in (top + 1.4, y - 2.4) if tap_below else (top + 1.4,):
         tap = Device(cell, "ntap1", {"w": f"{right - x - 1.0:.2f}u", "l": "1u"}, x + 0.5, ty)
         taps.append(tap.shapes("Metal1", 2)[0])
-    device.tap, device.tap_below = taps
-    rect(cell, "NWell", x - 0.62, y - 3.1, right + 0.62, top + 3.1)
-    rect(cell, "ThickGateOx", x - 0.62, y - 3.1, right + 0.62, top + 3.1)
+    device.tap = taps[0]
+    device.tap_below = taps[-1]
+    bottom = y - 3.1 if tap_below else y - 0.62
+    rect(cell, "NWell", x - 0.62, bottom, right + 0.62, top + 3.1)
+    rect(cell, "ThickGateOx", x - 0.62, bottom, right + 0.62, top + 3.1)
     device.right = right
+    return device
+
+
+def nmos(cell, width, length, fingers, x, y):
+    """sg13_hv nmos with a gate strap on top; substrate taps are placed apart."""
+    device = Device(cell, "nmosHV", {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+    finger = width / fingers
+    pitch = length + 0.38
+    device.strips = sorted([b for b in device.shapes("Metal1") if b[3] - b[1] > finger / 2],
+                           key=lambda b: b[0])
+    top = y + finger
+    rect(cell, "GatPoly", x + 0.34, top + 0.18, x + 0.34 + pitch * (fingers - 1) + length, top + 0.66)
+    for index in range(fingers):
+        cx = x + 0.34 + pitch * index + length / 2
+        rect(cell, "Cont", cx - 0.08, top + 0.34, cx + 0.08, top + 0.50)
+    device.gate = (x + 0.34, top + 0.29, x + 0.34 + pitch * (fingers - 1) + length, top + 0.55)
+    rect(cell, "Metal1", *device.gate)
+    device.right = x + pitch * fingers + 0.3
+    rect(cell, "ThickGateOx", x - 0.27, y - 0.52, device.right + 0.27, top + 1.0)
     return device
 
 
@@ -223,7 +244,7 @@ def draw_tia(cell):
 
     mp   = pmos(cell, 500, 1, 25, -38.5, 38.5)
 
-    cf    = mim(cell, 1.75, 1.75, -6.0, 7.5)
+    cf    = mim(cell, 2.4, 2.4, -6.0, 7.5)
     cs    = mim(cell, 40, 40, -43.5, 37.5)
     cbp   = mim(cell, 30, 30, -32.0, 82.0)
     ccas  = mim(cell, 20, 20, -67.0, 37.0)
@@ -409,6 +430,209 @@ def draw_tia(cell):
     return port
 
 
+# ---------------------------------------------------------------- pair
+# The signal half lies left of the axis and the replica half is its mirror
+# image, GAP um apart. The bias buses of both halves meet across the gap,
+# where the pins sit. The input sinks, the replica's CREP and the pedestal
+# sink lie below the inputs, the current limiter and the drive bypasses below
+# them, and the replica filter's CXF above the halves.
+GAP = 4.0
+
+
+def draw_pair(top, tia, port):
+    top.insert(pya.CellInstArray(tia.cell_index(), pya.Trans(um(-GAP), 0)))
+    top.insert(pya.CellInstArray(tia.cell_index(), pya.Trans(2, True, um(GAP), 0)))
+
+    def signal(name):
+        return port[name][1] - GAP, port[name][2]
+
+    def replica(name):
+        return GAP - port[name][1], port[name][2]
+
+    # ------------------------------------------------------------ buses and pins
+    for name in ("vee", "vbn", "vcasf", "vcas", "vccs", "vbp"):
+        y = port[name][2]
+        width = 1.6 if name in ("vee", "vccs") else 0.6
+        hwire(top, "Metal4", y, -GAP - 0.5, GAP + 0.5, width)
+        label(top, "Metal4", name, 0.0, y)
+
+    x, y = signal("in")
+    rect(top, "Metal1", x - 0.5, y - 0.4, x + 0.5, y + 0.4)
+    label(top, "Metal1", "in", x, y)
+
+    for name, pin in (("e", "es"), ("f", "fs")):
+        x, y = signal(name)
+        hwire(top, "Metal2", y, x, -2.6, 0.6)
+        label(top, "Metal2", pin, -2.9, y)
+    for name, pin in (("e", "er"), ("f", "fr")):
+        x, y = replica(name)
+        hwire(top, "Metal2", y, 2.6, x, 0.6)
+        label(top, "Metal2", pin, 2.9, y)
+
+    # xs out to the gap; xrf through RXF to xr, with CXF above the halves
+    x, y = signal("x")
+    hwire(top, "Metal3", 16.0, x, -2.0, 0.6)
+    label(top, "Metal3", "xs", -2.3, 16.0)
+    rxf = resistor(top, "rppd", 4, 3.8, -2.0, 8.0)
+    x, y = replica("x")
+    hwire(top, "Metal3", 16.0, 1.5, x, 0.6)
+    via(top, 1.5, 16.0, "Metal1", "Metal3")
+    vwire(top, "Metal1", 1.5, rxf.ends[1][1], 16.0, 0.5)
+    via(top, 0.0, 7.3, "Metal1", "Metal3")
+    rect(top, "Metal1", -0.5, 7.05, 0.5, rxf.ends[0][3])
+    label(top, "Metal3", "xr", 0.0, 7.3)
+    cxf = mim(top, 36, 36, -18.0, 116.0)
+    vwire(top, "Metal3", 0.0, 7.3, 114.5, 0.6)
+    via(top, 0.0, 114.5, "Metal3", "TopMetal1")
+    rect(top, "TopMetal1", -0.82, 114.5, 0.82, cxf.top[1] + 1.0)
+    via(top, -1.5, port["vee"][2], "Metal4", "Metal5")
+    vwire(top, "Metal5", -1.5, port["vee"][2], cxf.bottom[1] + 0.5, 0.8)
+
+    # ------------------------------------------------------------ sinks and limiter
+    qsa  = npn(top, 1, -8.5, -7.0)
+    qsb  = npn(top, 4, -23.0, -7.0)
+    qsp  = npn(top, 1, 8.5, -7.0)
+    rsa  = resistor(top, "rppd", 0.5, 3.85, -12.25, -17.4)
+    rsp  = resistor(top, "rppd", 0.5, 3.85, 12.0, -17.4)
+    rso  = resistor(top, "rppd", 1, 25.1, -4.5, -20.0, rotation=1)
+    mss  = nmos(top, 24, 1, 4, -45.0, -22.0)
+    mld  = nmos(top, 30, 1, 4, -37.0, -22.0)
+    mps  = pmos(top, 8.4, 1, 2, 26.0, -22.0, tap_below=False)
+    mpl  = pmos(top, 10, 1, 2, 34.0, -22.0, tap_below=False)
+    msl  = nmos(top, 930, 1, 62, -62.0, -43.0)
+    crep = mim(top, 12.85, 12.85, 4.4, -19.0)
+    csb  = mim(top, 45, 45, -62.0, -95.0)
+    csv  = mim(top, 36, 36, -13.0, -86.0)
+    csp  = mim(top, 36, 36, 27.0, -86.0)
+
+    Device(top, "ptap1", {"w": "53.5u", "l": "0.5u"}, -58.0, -12.4)
+    Device(top, "ptap1", {"w": "56u", "l": "0.5u"}, 4.5, -12.4)
+    Device(top, "ptap1", {"w": "87u", "l": "0.5u"}, -63.5, -25.8)
+    Device(top, "ptap1", {"w": "127.5u", "l": "0.5u"}, -63.5, -46.3)
+
+    # in and inr: the halves' input bars down to the sink collectors
+    for x, q in ((-8.5, qsa), (-20.0, qsb), (8.5, qsp)):
+        via(top, x, 1.4, "Metal1", "Metal2")
+        tab_up(top, q.collector, x, 0.5)
+        via(top, x, q.collector[3] + 0.25, "Metal1", "Metal2")
+        vwire(top, "Metal2", x, q.collector[3] + 0.25, 1.4, 0.6)
+    via(top, 6.0, -3.4, "Metal2", "TopMetal1")
+    hwire(top, "Metal2", -3.4, 6.0, 8.5, 0.5)
+    rect(top, "TopMetal1", 5.18, crep.top[3] - 1.0, 6.82, -3.4)
+
+    # esa and esp: emitters to their resistors
+    hwire(top, "Metal2", -7.0, rsa.ends[1][0] + 0.25, qsa.emitter[0] + 0.3, 0.6)
+    vwire(top, "Metal2", -12.0, centre(rsa.ends[1])[1], -7.0, 0.6)
+    via(top, -12.0, centre(rsa.ends[1])[1], "Metal1", "Metal2")
+    hwire(top, "Metal2", -7.0, qsp.emitter[2] - 0.3, 12.25, 0.6)
+    vwire(top, "Metal2", 12.25, centre(rsp.ends[1])[1], -7.0, 0.6)
+    via(top, 12.25, centre(rsp.ends[1])[1], "Metal1", "Metal2")
+
+    # sink_e: QSB emitter and RSA down to the limiter drains
+    strip_vias(top, msl.strips[1::2], -30.5)
+    hwire(top, "Metal2", -30.5, msl.strips[1][0] - 0.2, msl.strips[-1][2] + 0.2, 0.8)
+    vwire(top, "Metal2", -17.0, -30.5, centre(qsb.emitter)[1], 0.6)
+    via(top, -12.0, centre(rsa.ends[0])[1], "Metal1", "Metal2")
+    vwire(top, "Metal2", -12.0, -30.5, centre(rsa.ends[0])[1], 0.6)
+
+    # vsink on Metal3
+    tab_down(top, qsa.base, -8.5, 1.2)
+    via(top, -8.5, -9.3, "Metal1", "Metal3")
+    vwire(top, "Metal3", -8.5, -10.6, -9.3, 0.6)
+    hwire(top, "Metal3", -10.6, -8.5, 27.53, 0.6)
+    via(top, -4.22, -19.5, "Metal1", "Metal3")
+    vwire(top, "Metal3", -4.22, -19.5, -10.6, 0.6)
+    via(top, 27.53, -19.0, "Metal1", "Metal3")
+    vwire(top, "Metal3", 27.53, -19.0, -10.6, 0.6)
+    via(top, 5.0, -48.0, "Metal3", "TopMetal1")
+    vwire(top, "Metal3", 5.0, -48.0, -10.6, 0.6)
+    rect(top, "TopMetal1", 4.18, -48.0, 5.82, csv.top[3] - 1.0)
+    label(top, "Metal3", "vsink", 0.0, -10.6)
+
+    # vsb on Metal4
+    tab_down(top, qsb.base, -23.0, 1.2)
+    via(top, -23.0, -9.3, "Metal1", "Metal4")
+    vwire(top, "Metal4", -23.0, -17.5, -9.3, 0.6)
+    strip_vias(top, mss.strips[1::2], -17.5)
+    hwire(top, "Metal2", -17.5, mss.strips[1][0] - 0.2, mss.strips[-1][2] + 0.2, 0.8)
+    via(top, -42.0, -17.5, "Metal2", "Metal4")
+    hwire(top, "Metal4", -17.5, -42.0, -23.0, 0.6)
+    via(top, -29.88, -19.5, "Metal1", "Metal4")
+    vwire(top, "Metal4", -29.88, -19.5, -17.5, 0.6)
+    via(top, -40.0, -48.0, "Metal4", "TopMetal1")
+    vwire(top, "Metal4", -40.0, -48.0, -17.5, 0.6)
+    rect(top, "TopMetal1", -40.82, csb.top[3] - 1.0, -39.18, -48.0)
+
+    # vlim: MLD diode to every limiter gate and to MPL
+    strip_vias(top, mld.strips[1::2], -16.0)
+    hwire(top, "Metal2", -16.0, -38.1, mld.strips[-1][2] + 0.2, 0.8)
+    rect(top, "Metal1", mss.gate[2] - 0.3, mss.gate[1], -37.85, mss.gate[3])
+    rect(top, "Metal1", -38.35, mld.gate[1], mld.gate[0] + 0.3, mld.gate[3])
+    for y in (centre(mss.gate)[1], centre(mld.gate)[1], msl.gate[3] + 0.25):
+        via(top, -38.1, y, "Metal1", "Metal2")
+    vwire(top, "Metal2", -38.1, msl.gate[3] + 0.25, centre(mld.gate)[1], 0.5)
+    via(top, 23.0, msl.gate[3] + 0.25, "Metal1", "Metal3")
+    vwire(top, "Metal3", 23.0, msl.gate[3] + 0.25, -20.0, 0.6)
+    hwire(top, "Metal3", -20.0, 23.0, centre(mpl.strips[1])[0], 0.6)
+    via(top, centre(mpl.strips[1])[0], -20.0, "Metal1", "Metal3")
+
+    # vped on Metal4
+    tab_down(top, qsp.base, 8.5, 1.2)
+    via(top, 8.5, -9.3, "Metal1", "Metal4")
+    hwire(top, "Metal4", -9.3, 8.5, 45.0, 0.6)
+    via(top, 45.0, -48.0, "Metal4", "TopMetal1")
+    vwire(top, "Metal4", 45.0, -48.0, -9.3, 0.6)
+    rect(top, "TopMetal1", 44.18, csp.top[3] - 1.0, 45.82, -48.0)
+    label(top, "Metal4", "vped", 45.0, -9.3)
+
+    # vbp and vccs down the gap on Metal5 to the two pmos
+    via(top, 2.5, port["vbp"][2], "Metal4", "Metal5")
+    vwire(top, "Metal5", 2.5, -21.5, port["vbp"][2], 0.8)
+    hwire(top, "Metal5", -21.5, 2.5, 38.2, 0.8)
+    for device, x in ((mps, 30.2), (mpl, 38.2)):
+        rect(top, "Metal1", device.gate[2] - 0.3, device.gate[1], x + 0.25, device.gate[3])
+        via(top, x, centre(device.gate)[1], "Metal1", "Metal5")
+        vwire(top, "Metal5", x, -21.5, centre(device.gate)[1], 0.8)
+    via(top, 1.2, port["vccs"][2], "Metal4", "Metal5")
+    vwire(top, "Metal5", 1.2, -23.5, port["vccs"][2], 0.8)
+    hwire(top, "Metal5", -23.5, 1.2, 37.0, 0.8)
+    for device in (mps, mpl):
+        for strip in device.strips[0::2]:
+            x = centre(strip)[0]
+            rect(top, "Metal1", x - 0.08, -23.3, x + 0.08, strip[1] + 0.1)
+            via(top, x, -23.5, "Metal1", "Metal5")
+        x, tx, y = centre(device.strips[0])[0], device.tap[0] + 0.3, device.strips[0][3] - 0.4
+        via(top, tx, centre(device.tap)[1], "Metal1", "Metal2")
+        vwire(top, "Metal2", tx, y, centre(device.tap)[1], 0.5)
+        via(top, x, y, "Metal1", "Metal2")
+        hwire(top, "Metal2", y, x, tx, 0.5)
+
+    # vee: substrate ties, sources and plates
+    for x in (-63.5, 60.0):
+        vwire(top, "Metal1", x, -46.05, -0.55, 0.6)
+    hwire(top, "Metal1", -0.55, -63.8, -62.5, 0.3)
+    hwire(top, "Metal1", -12.15, 58.0, 60.3, 0.3)
+    strip_vias(top, msl.strips[0::2], -40.5)
+    hwire(top, "Metal2", -40.5, msl.strips[0][0] - 0.2, msl.strips[-1][2] + 0.2, 0.8)
+    for x in (-50.0, -20.0, 10.0):
+        via(top, x, -46.05, "Metal1", "Metal2")
+        vwire(top, "Metal2", x, -46.05, -40.5, 0.6)
+    for device, x in ((mss, -44.5), (mld, -32.0)):
+        strip_vias(top, device.strips[0::2], -20.5)
+        hwire(top, "Metal2", -20.5, device.strips[0][0] - 0.2, device.strips[-1][2] + 0.2, 0.8)
+        via(top, x, -25.55, "Metal1", "Metal2")
+        vwire(top, "Metal2", x, -25.55, -20.5, 0.5)
+    vwire(top, "Metal1", 12.25, -25.55, rsp.ends[0][3], 0.46)
+    for x, plate in ((-55.0, csb), (-8.0, csv), (55.0, csp)):
+        via(top, x, -46.05, "Metal1", "Metal5")
+        rect(top, "Metal5", x - 0.4, plate.bottom[3] - 0.5, x + 0.4, -46.05)
+    vwire(top, "Metal1", 14.0, -2.3, -0.55, 0.5)
+    via(top, 14.0, -2.3, "Metal1", "Metal5")
+    rect(top, "Metal5", 13.6, crep.bottom[3] - 0.5, 14.4, -2.3)
+
+    return top
+
+
 def main():
     top_name = globals().get("top", "tia_pair")
     out = globals().get("out", f"build/gds/{top_name}.gds")
@@ -420,6 +644,8 @@ def main():
             label(tia, layer, name, x, y)
         layout.write(out)
         return
+    pair = layout.create_cell("tia_pair")
+    draw_pair(pair, tia, ports)
     layout.write(out)
 
 

@@ -118,7 +118,7 @@ C {lab_pin.sym} 1400 430 0 0 {name=l66 lab=vcl}
 C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RM w=0.5e-6 l=12.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 370 0 0 {name=l67 lab=m}
 C {lab_pin.sym} 1600 430 0 0 {name=l68 lab=vee}
-T {CF: 4.9 fF across RF, a loop zero near 40 GHz for phase margin} 1800 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=CF model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
+T {CF: about 9 fF across RF, a loop zero for phase margin, sized on the extracted pair} 1800 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=CF model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 370 0 0 {name=l69 lab=f}
 C {lab_pin.sym} 1800 430 0 0 {name=l70 lab=in}

@@ -72,7 +72,7 @@ C {lab_pin.sym} 680 100 0 0 {name=l40 lab=vbp}
 C {lab_pin.sym} 720 70 0 1 {name=l41 lab=vccs}
 C {lab_pin.sym} 720 100 0 1 {name=l42 lab=vccs}
 T {42 uA into vsink, a little above what MSS takes, so MSF never starves} 740 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 500 0 0 {name=MSS l=1u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 500 0 0 {name=MSS l=1u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 470 0 1 {name=l43 lab=vsb}
 C {lab_pin.sym} 680 500 0 0 {name=l44 lab=vlim}
 C {lab_pin.sym} 720 530 0 1 {name=l45 lab=vee}
@@ -90,17 +90,17 @@ C {lab_pin.sym} 1280 300 0 0 {name=l52 lab=vbp}
 C {lab_pin.sym} 1320 270 0 1 {name=l53 lab=vccs}
 C {lab_pin.sym} 1320 300 0 1 {name=l54 lab=vccs}
 T {one 50 uA unit of the vbp mirror} 1340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 500 0 0 {name=MLD l=1u w=30u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 500 0 0 {name=MLD l=1u w=30u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 470 0 1 {name=l55 lab=vlim}
 C {lab_pin.sym} 1280 500 0 0 {name=l56 lab=vlim}
 C {lab_pin.sym} 1320 530 0 1 {name=l57 lab=vee}
 C {lab_pin.sym} 1320 500 0 1 {name=l58 lab=vee}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 500 0 0 {name=MSL l=1u w=30u ng=2 m=31 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 500 0 0 {name=MSL l=1u w=930u ng=62 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 470 0 1 {name=l59 lab=sink_e}
 C {lab_pin.sym} 1580 500 0 0 {name=l60 lab=vlim}
 C {lab_pin.sym} 1620 530 0 1 {name=l61 lab=vee}
 C {lab_pin.sym} 1620 500 0 1 {name=l62 lab=vee}
-T {31 copies of MLD: QSA and QSB together stop near 1.45 mA} 1640 430 0 0 0.2 0.2 {}
+T {31 times MLD, one 62-finger device as drawn: QSA and QSB together stop near 1.45 mA} 1640 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 700 0 0 {name=QSP model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 670 0 1 {name=l63 lab=inr}
 C {lab_pin.sym} -20 700 0 0 {name=l64 lab=vped}
