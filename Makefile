@@ -43,7 +43,8 @@ build/gds/tia_pair.gds: layout/tia_pair.py
 
 # the committed picture of the drawn pair
 plot: build/gds/tia_pair.gds
-	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd cell=tia_pair -rd png=doc/tia_pair_layout.png
+	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd cell=tia_pair -rd png=doc/tia_pair_layout.png \
+	    -rd width=800 -rd height=1000
 
 # ---------------------------------------------------------------- stimuli
 # the pattern files are generated and committed; this rule remakes them
