@@ -56,7 +56,7 @@ T {taper x5, drives the 5 mm header gate} 1490 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 50 0 0 {name=M6 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 20 0 1 {name=l21 lab=header_gate}
 C {lab_pin.sym} 1420 50 0 0 {name=l22 lab=en_buf}
-C {lab_pin.sym} 1460 80 0 1 {name=l23 lab=vee}
+C {lab_pin.sym} 1460 80 0 1 {name=l23 lab=hdn}
 C {lab_pin.sym} 1460 50 0 1 {name=l24 lab=vee}
 T {long and weak on purpose. The header gate falls slowly,
 so vccs ramps after the references settle and
@@ -82,6 +82,31 @@ C {lab_pin.sym} 2500 50 0 1 {name=l36 lab=vee}
 T {takes IREF when EN is low, so vbn falls.
 Driven ahead of the header so that
 the references lead vccs at start-up} 2530 -20 0 0 0.2 0.2 {}
+T {--------------------------------------------------------
+Reference detect
+--------------------------------------------------------} 320 -1000 0 0 0.3 0.3 {}
+T {The header opens only while IREF flows. With IREF open
+every collector would rise to the full supply, so MDT
+stays off, MDL holds the header gate high and M8B
+holds vccs at vee} 380 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 -550 0 0 {name=MDT l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -580 0 1 {name=l141 lab=hdn}
+C {lab_pin.sym} 460 -550 0 0 {name=l142 lab=iref}
+C {lab_pin.sym} 500 -520 0 1 {name=l143 lab=vee}
+C {lab_pin.sym} 500 -550 0 1 {name=l144 lab=vee}
+T {in series with M6, on once iref is a V_BE up} 530 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -650 0 0 {name=MDL l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -620 0 1 {name=l145 lab=header_gate}
+C {lab_pin.sym} 1180 -650 0 0 {name=l146 lab=vee}
+C {lab_pin.sym} 1220 -680 0 1 {name=l147 lab=vcc}
+C {lab_pin.sym} 1220 -650 0 1 {name=l148 lab=vcc}
+T {weak pull-up, under 1 uA against M6} 1250 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 -550 0 0 {name=M8B l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 -580 0 1 {name=l149 lab=vccs}
+C {lab_pin.sym} 1900 -550 0 0 {name=l150 lab=header_gate}
+C {lab_pin.sym} 1940 -520 0 1 {name=l151 lab=vee}
+C {lab_pin.sym} 1940 -550 0 1 {name=l152 lab=vee}
+T {weak, holds vccs against the leakage of the open header} 1970 -620 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 vbn reference
 --------------------------------------------------------} 320 250 0 0 0.3 0.3 {}

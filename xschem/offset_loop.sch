@@ -101,8 +101,8 @@ C {lab_pin.sym} 20 1010 0 1 {name=l57 lab=vint}
 C {lab_pin.sym} -20 1040 0 0 {name=l58 lab=n1}
 C {lab_pin.sym} 20 1070 0 1 {name=l59 lab=vee}
 C {lab_pin.sym} 20 1040 0 1 {name=l60 lab=vee}
-T {15 pF integrator, sets the low cutoff} 480 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=CINT model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+T {24 pF integrator, sets the low cutoff: 65 kHz at ff_cold and 200 uA} 480 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=CINT model=cap_cmim w=126u l=126u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 1010 0 0 {name=l61 lab=vint}
 C {lab_pin.sym} 420 1070 0 0 {name=l62 lab=vee}
 T {---- sink drive ----} 0 1440 0 0 0.35 0.35 {}
