@@ -1,4 +1,4 @@
-* bias_loop.sp - phase margin of the reference mirror loop of bias, Tian probe
+* bias_loop.sp - phase margin of the bias reference loop, Tian probe
 * ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
