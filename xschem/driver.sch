@@ -70,8 +70,8 @@ C {sg13g2_pr/rppd.sym} 1300 620 0 0 {name=RT w=20e-6 l=0.88e-6 model=rppd body=v
 C {lab_pin.sym} 1300 590 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 1300 650 0 0 {name=l26 lab=sink}
 T {RT 15 ohm: drops 0.12 V of the raised
-input level, so the sinks stay near
-1.25 V V_CE at ff and 2.625 V} 1350 550 0 0 0.2 0.2 {}
+input level, so the sinks stay below
+1.3 V V_CE at ff and 2.625 V} 1350 550 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 Tail, 8 mA
 --------------------------------------------------------} 1440 300 0 0 0.3 0.3 {}

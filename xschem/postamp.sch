@@ -29,7 +29,7 @@ T {2 pF holds the load top while the tail node slews} 1250 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=R2 w=10e-6 l=3.77e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=top}
 C {lab_pin.sym} 480 30 0 0 {name=l6 lab=outp}
-T {RL 105 ohm: gain 2.1 at 100 MHz into the driver} 530 -70 0 0 0.2 0.2 {}
+T {RL 105 ohm: gain 1.7 at 100 MHz into the driver} 530 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R3 w=10e-6 l=3.77e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -30 0 1 {name=l7 lab=top}
 C {lab_pin.sym} 960 30 0 0 {name=l8 lab=outn}
@@ -42,8 +42,8 @@ C {lab_pin.sym} 500 190 0 1 {name=l9 lab=outn}
 C {lab_pin.sym} 460 220 0 0 {name=l10 lab=vcp}
 C {lab_pin.sym} 500 250 0 1 {name=l11 lab=ca}
 C {lab_pin.sym} 500 220 0 1 {name=l12 lab=vee}
-T {Nx 4: takes the V_CE the pair would see
-between vcp and the loads} 530 150 0 0 0.2 0.2 {}
+T {Nx 4: carries 0.6 to 1 V between the pair and
+the loads, so the pair stays below 1.2 V in overload} 530 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 960 220 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 980 190 0 1 {name=l13 lab=outp}
 C {lab_pin.sym} 940 220 0 0 {name=l14 lab=vcp}
@@ -152,10 +152,10 @@ put vcp 2.6 V_BE up, about 0.45 V above the TIA
 output level, which is two V_BE, so the pair keeps
 0.4 to 0.46 V V_CE from ss_cold to ff_hot.
 A single 2.6 V_BE multiplier would see 2 V V_CE.} 1340 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=C9 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 870 0 1 {name=l73 lab=vcp}
-C {lab_pin.sym} 1600 930 0 0 {name=l74 lab=vee}
-T {1 pF holds the cascode bases} 1650 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 900 0 0 {name=C9 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 870 0 1 {name=l73 lab=vcp}
+C {lab_pin.sym} 2200 930 0 0 {name=l74 lab=vee}
+T {1 pF holds the cascode bases} 2250 830 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 Wire loads
 --------------------------------------------------------} 1440 -400 0 0 0.3 0.3 {}
