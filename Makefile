@@ -65,10 +65,11 @@ eye: deps netlist
 sweep: deps netlist
 	$(PYTHON) scripts/sweep.py
 
-# every bench once at each crossed corner; STAGE names the table in doc/crossed
+# every bench once at each crossed corner; STAGE names the table in doc/crossed,
+# and CROSSED_FLAGS=--schematic runs the drawn pair from its schematic
 STAGE ?= current
-crossed: netlist
-	$(PYTHON) scripts/crossed.py $(STAGE)
+crossed: netlist layout
+	$(PYTHON) scripts/crossed.py $(CROSSED_FLAGS) $(STAGE)
 
 signoff: netlist layout $(NEIGHBOURS)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

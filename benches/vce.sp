@@ -13,7 +13,9 @@ xdut    in outp outn iref en vcc 0 channel
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* A tighter truncation tolerance carries the extracted pair through the burst
+* at 85 C, where the default stopped with "timestep too small".
+option method=gear reltol=1e-4 trtol=1
 listing expand > listing.txt
 
 * EN low

@@ -5,12 +5,14 @@ Design failures
 1. Scope
 ========
 
-Each failure below was met while the channel was built. The cause and the fix
-are given, with the run that showed it. Bench names are those of
-signoff/channel.toml, run with ``signoff sim`` on the schematic netlists. Block
+Each failure below was met while the channel was built, repaired after its
+design review, or drawn. The cause and the fix are given, with the run that
+showed it. Bench names are those of signoff/channel.toml, run with ``signoff
+sim`` on the schematic netlists, and corner names are those of the
+specification and of the crossed corners (Crossed corners, section 1). Block
 runs were scratch ngspice decks on the block's own SPICE or xschem netlist,
-which are not kept, and every figure in this document is from a schematic or
-SPICE netlist, none from an extracted layout.
+which are not kept. Figures are from the schematic unless a section says that
+they come from the extracted layout of tia_pair (section 7).
 
 2. Input stage
 ==============
@@ -66,6 +68,30 @@ now keeps Q2c on. A clamp transistor from vccs to x was tried first and
 removed, because x starts near ground at power-up and the clamp itself then
 saw 2.05 V.
 
+2.7 Slow overload clamp
+-----------------------
+Node k reached 1.53 V for about 50 ps in the 1 mA burst at ss_cold_hv (vce
+bench). The clamp settled at 1.26 V, but when Q1 cut off MP charged k at about
+10 V/ns while QK's base followed through 5.9 kohm. RK1 and RK2 are now 2 and
+6.6 kohm with the same ratio, and k peaks at 1.28 V there. A 38 fF speed-up
+capacitor from k to kb also worked and was dropped because it loads k.
+
+2.8 Replica filter
+------------------
+A replica filter returned to vccs made supply rejection 5 to 14 dB worse from
+10 to 300 MHz (scratch ac with the stimulus on the supply, tt), because the TIA
+loop holds x against vee. A 1 kohm and 1 pF filter lost 0.2 dB of
+transimpedance at ss_hot through signal picked up across the resistor (scratch
+ac). RXF is now 264 ohm and CXF 1.95 pF to vee, with RF 1 % longer. CF alone,
+without the filter, raised the noise from 1.202 to 1.213 uA (noise bench,
+ss_hot), because less peaking leaves less gain near the top of the band.
+
+2.9 Cascode current in start-up
+-------------------------------
+RCAS of 6 kohm relieved the replica's Q2c during a 1 mA start-up, but the
+signal Q1ca rose to 1.475 V in the burst (vce bench, ff_hot_hv, 1 mA). RCAS
+stays at 3 kohm.
+
 3. Simulation
 =============
 
@@ -85,6 +111,26 @@ missing, and both failed at 200 uA and 1 mA. The settled part of the start-up
 transient now stands for the EN-high point, and the IREF-missing case is a
 transient from zero. The start-up transient of a channel with the planted
 sink fault stopped at ff_cold, so the start-up bench runs with gmin at 1e-11.
+
+3.3 Self-heating in the ac analysis
+-----------------------------------
+ngspice 45 gives the small-signal term of the VBIC self-heating network the
+wrong sign. One npn13G2 (Nx 4, 20 ohm emitter, 200 ohm load, tt) has a DC slope
+of -5.14 and an isothermal gain of -4.65 at 1 GHz, but the ac analysis reads
+-4.22 at 1 kHz (scratch deck). The 0.7 to 1.1 dB dip that the ac bench showed
+between 300 kHz and 100 MHz is therefore a rise of about the same size in the
+real transfer. A transient lock-in at 1 MHz against a run with self-heating off
+gave +1.07 dB for the first channel and +0.41 dB now at tt (scratch decks). The
+ac bench's dip_db still reads the size of the step, with the wrong sign.
+
+3.4 A planted fault in a drawn cell
+-----------------------------------
+The planted fault sink_divider_decade patched RSO in the schematic of
+tia_pair. The sink no longer has that divider, and once tia_pair is drawn every
+bench simulates its extracted layout, which a schematic patch does not reach.
+The circuit fault is now clamp_resistor_decade in the offset loop (RCL ten times
+too short). It passes the start-up row at tt in 12.8 us and fails
+startup_final there with 0.23 A input-referred (startup bench, tt).
 
 4. Offset loop and sinks
 ========================
@@ -127,6 +173,45 @@ saturated the low-noise one. QSA now has 2 kohm, QSB is Nx 4 over 30 ohm, and
 the RSO and RSL divider sets QSB's turn-on. The stand-in transient stopped
 with "timestep too small" in QSP at a 200 ns step, and ran at 100 ns.
 
+4.6 Clamp replica in strong inversion
+-------------------------------------
+The clamp replica MR3 (2u/2u) and MCL (4u/2u) ran in strong inversion, so MCL
+conducted 0.19 V below its level. The clamp stopped the sink at 1.18 to 1.29
+mA and left up to 60 mV of output residue at 1 mA (scratch DC sweep of the
+mean, six corners). Both are now 40u/2u in weak inversion.
+
+4.7 Body effect of MNF
+----------------------
+vint minus vlev grows by 0.13 to 0.19 V from dark to 1.2 mA (scratch DC sweep,
+six corners), so a clamp step taken at vint could not track the sink. The step
+is now taken on the vsink scale, with replicas of MSF and MNF above it.
+
+4.8 Level shift of the sinks in start-up
+----------------------------------------
+With MPF at 60 uA and a wider MSF, vlev followed vsink while MNL was still
+starved, and vsink reached 1.1 V during the preset. The sinks pulled in down
+and Q1a's self-heating model stopped with "timestep too small" (startup bench
+at ss_hot dark and hbt_slow_hot, vce bench at ff_hot_hv dark). A first version
+that sank the shift current with an HBT on vbn came up before MPF and held
+vsink low while 1 mA saturated Q1a, and the run stopped at 2.0 us (startup
+bench, hbt_slow_hot, 1 mA). The shift current now comes from the MPS and MSS
+pair on vbp, MPF is back at 12 uA, and MHV holds vlev low during the preset.
+
+4.9 Low cutoff of a stiffer sink
+--------------------------------
+Without the old divider's attenuation of 0.727 the low cutoff rose from 68.4
+to 102.5 kHz (ac bench, ff_cold, 200 uA). CINT of 24 pF restores 68.3 kHz.
+Raising R1 and R2 to 640 kohm instead gave 66.9 kHz, but 10.87 uA of offset at
+ss_cold (offset bench), and was dropped. A stronger preset of 18 uA with a 12 pF
+delay exposed the preset level error and made the dark start-up at ss_hot take
+69.5 us instead of 49.8 us (startup bench), and was reverted.
+
+4.10 Reference detect
+---------------------
+A reference detect built from an inverter pair and a NAND failed the operating
+point at ff_hot_lv, 200 uA (ac bench). MDT in series with M6 and the weak
+pull-up MDL converge at every corner.
+
 5. Post-amplifier, driver and bias
 ==================================
 
@@ -162,6 +247,27 @@ a few nanoseconds before vbn came up. It is fed from vccs.
 A full input step bounced the top of the post-amplifier loads during the tail
 slew, and the off side reached 1.72 V at ff_cold. The drop resistor is 118
 ohm with 2 pF at its top, and vbn has local bypasses.
+
+5.6 Cascode bias of the post-amplifier
+--------------------------------------
+A single 2.6 V_BE multiplier for vcp saw 1.96 V across it (vce bench,
+ff_hot_hv, 200 uA, scratch netlist). Two stacked 1.3 V_BE multipliers see at
+most 1.11 V.
+
+5.7 Driver tail sinks
+---------------------
+Raising the driver input to 0.16 V below vccs without a cascode put the tail
+sinks at 1.46 V (vce bench, ff_hot_hv, 200 uA, scratch netlist). The driver is
+now cascoded, its input sits 0.43 V below vccs, and RT of 15 ohm holds the
+sinks at or below 1.27 V.
+
+5.8 Input capacitance and margin of the post-amplifier
+------------------------------------------------------
+Taking gain from a smaller RD raised the post-amplifier's input capacitance to
+21.8 fF (scratch ac, tt). With the cascode the capacitive degeneration gave a
+negative input conductance (-1.1 mS at 30 GHz), and the TIA loop margin fell
+from 47.65 to 47.18 degrees at ss_cold (tia_loop bench). The gain now comes
+from RL, and the input pair is Nx 3 (48.42 degrees).
 
 6. Benches and extractors
 =========================
@@ -204,3 +310,48 @@ With the planted sink fault the step gave no transimpedance, db() of zero
 stopped the run, and the fault read as a crash, not a catch (startup bench,
 tt). A transimpedance below 1 mohm is now printed as 1 mohm, so every figure
 prints and the rows fail.
+
+7. Layout of tia_pair
+=====================
+
+These failures were met while drawing tia_pair with layout/tia_pair.py and
+taking it through ``signoff run signoff/tia_pair.toml --only drawn``.
+
+7.1 Via landings
+----------------
+Stacks built from the kit's via_stack cell with a single cut left Metal2 to
+Metal4 landings under their minimum area (M2.d, M3.d, M4.d, 40 errors on the
+first half). The script draws its own stacks with 0.5 um landings.
+
+7.2 Top plate of a large cmim
+-----------------------------
+The TopMetal1 plate of a 30 um cmim lies 0.49 um inside the MIM, while that
+of a 5 um cmim overhangs it by 0.04 um. A strap aligned to the MIM edge left a
+1.09 um wide piece of TopMetal1 (TM1.a). Straps are now aligned to the plate
+that the PCell draws.
+
+7.3 Shorts and opens found by LVS
+---------------------------------
+The Metal2 landing of the k riser's stack overlapped the drain bar of MP, so
+k and kp were one net. The well ties of MPS and MPL took their via off the
+tie's metal and left the n-well floating. The gate of MLD was joined to its
+drain but not to the other gates of the limiter. Each was moved or joined.
+
+7.4 Latch-up spacing of MP
+--------------------------
+MP with 20 um fingers and one tie row left the far end of its active 21.6 um
+from a well tie (LU.a). MP now has a tie row on each side.
+
+7.5 Resistor head on a substrate tie
+------------------------------------
+RK2 was placed with its head on the substrate tie row (EXTB.c, Cnt.f, CntB
+rules). It moved up and reaches the tie through Metal1.
+
+7.6 Margin lost in extraction
+-----------------------------
+On the extracted pair the TIA loop phase margin fell from 58.3 to 48.2 degrees
+at ss_cold, and the peaking rose from 0.6 to 1.9 dB (tia_loop and ac benches,
+extracted tia_pair). The drawn x node carries 18.6 fF of wiring, k 14.9 fF and
+e 8.3 fF (``signoff extract``). CF grew from 1.75 to 2.4 um square, about 9 fF,
+which gives 55.5 degrees and 0.8 dB at ss_cold on the extracted pair, and costs
+about 1.4 GHz of bandwidth at ss_hot.

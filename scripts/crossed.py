@@ -48,10 +48,12 @@ def describe(corner):
 
 
 # ---------------------------------------------------------------- runs
-def run_corner(corner, benches, stage, cores):
+def run_corner(corner, benches, stage, cores, schematic):
     out = ROOT / "build" / "crossed" / stage / corner["name"]
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner["name"],
                "--out", str(out.relative_to(ROOT)), "-j", str(cores)]
+    if schematic:
+        command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent).mkdir(parents=True, exist_ok=True)
     (out.parent / f"{corner['name']}.log").write_text(f"exit {result.returncode}\n" + result.stdout + result.stderr)
@@ -91,6 +93,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("stage", help="name of the table, such as before, after or extracted")
     parser.add_argument("-j", "--cores", type=int, default=8)
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the schematic of a drawn cell instead of its layout")
     parser.add_argument("--from-logs", action="store_true",
                         help="read the logs of an earlier run of the stage instead of running")
     args = parser.parse_args()
@@ -106,7 +110,7 @@ def main():
             code = int(first.split()[1]) if first.startswith("exit ") else 0
             text = text if first.startswith("exit ") else first + "\n" + text
         else:
-            result = run_corner(corner, benches, args.stage, args.cores)
+            result = run_corner(corner, benches, args.stage, args.cores, args.schematic)
             text, code = result.stdout + result.stderr, result.returncode
         rows = rows_of(text, corner["name"], benches)
         # signoff sim ends every finished run with this line, and exits 1
