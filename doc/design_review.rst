@@ -107,10 +107,12 @@ A second reading of the plan found two more cases. Both held for the plan.
      - hides a dead channel
      - The start-up bench also prints the final output, input-referred, and
        the transimpedance of a 5 uA step at the end of the run, each held by
-       a row of the project's own. The planted fault sink_divider_decade
-       (QSB never turns on) passes the start-up row at ff_cold with 2 us and
-       fails startup_final at every corner.
-     - rows startup_final and startup_gain; fault sink_divider_decade
+       a row of the project's own. The planted fault clamp_resistor_decade
+       (the integrator clamp sits near the dark point) passes the start-up
+       row at tt in 12.8 us and fails startup_final. It replaces
+       sink_divider_decade, whose divider no longer exists (Design failures,
+       section 3.4).
+     - rows startup_final and startup_gain; fault clamp_resistor_decade
    * - S2
      - With the pmos source feeding x, A0 is above 60 and the TIA loop has
        about 26 degrees of margin with 60 fF at x.
@@ -118,4 +120,104 @@ A second reading of the plan found two more cases. Both held for the plan.
      - RS (400 ohm) and CS (2.4 pF) bring the RF load of x to 235 ohm and
        the gain at 1 GHz near 21, and MP feeds the cascode node k through
        RKP, away from x.
-     - row tia_phase_margin (47.6 degrees at worst, ss_cold)
+     - row tia_phase_margin (47.6 degrees at worst, ss_cold, in the first
+       channel; now finding T4)
+
+3. Review of the first channel
+==============================
+
+The first channel was reviewed on its schematic netlists (the commit that
+first met every row) and run at the crossed corners (Crossed corners,
+section 1). Each finding below was measured there. Figures after the fix are
+from ``signoff run signoff/channel.toml``, with tia_pair as its extracted
+layout and the other blocks as schematics, unless a scratch run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - V_CE above 1.5 V at crossings: node k of the signal tia at 1.53 V
+       (ss_cold_hv, 1 mA burst), bias Q7 standing at 1.51 V and post-amplifier
+       Q2 at 1.57 V (ff_hot_hv, 1 mA burst), and only 11 mV of margin at
+       ff_cold.
+     - blocks vce
+     - The overload clamp follows k through 2 and 6.6 kohm instead of 5.9 and
+       19.5 kohm. RC7 takes 0.32 V off bias Q7. The post-amplifier and the
+       driver are cascoded. Largest V_CE now 1.353 V at ff_cold, 1.405 V at
+       ss_cold_hv.
+     - row vce; own rows vce_cold_high_supply and vce_hot
+   * - T2
+     - The unjudged IREF-missing transient stopped with "timestep too small"
+       at ff_hot_hv and voided the judged V_CE figures of the same run.
+     - voids vce
+     - The case has its own deck (vce_noiref.sp) that ramps the supply with
+       EN tied high. The supply header now stays off while no reference
+       current flows, so the largest V_CE with IREF open is 0.11 V.
+     - own row vce_no_reference at every corner
+   * - T3
+     - The sink range followed the process: the clamp stopped the sink short
+       of 1 mA at hbt_slow_hot (startup_final 34 uA), sat near 2 mA at tt,
+       and the loop ran out at 1.15 mA mean at ss_hot.
+     - blocks startup at a crossing
+     - The sinks return through MSL, a 31:1 copy of a diode fed from one vbp
+       unit, so their sum stops near 1.45 mA. The clamp tracks the sink
+       through replicas of the level shift. Scratch DC sweeps of the mean give
+       a range of at least 1.30 mA and a clamp of 1.40 to 1.50 mA at every
+       locked and crossed corner.
+     - corner hbt_slow_hot in signoff/channel.toml with rows startup_final
+       and startup_gain
+   * - T4
+     - TIA loop margin 47.6 degrees at ss_cold and 46.0 degrees at
+       hbt_fast_cold before any drawn capacitance, about 2 dB of peaking,
+       and 35 % overshoot of a lone bit.
+     - risks tia_phase_margin after extraction
+     - CF across RF adds a loop zero. It was 4.9 fF on the schematic (58.3
+       degrees) and is 9 fF on the extracted pair, which lost about 10
+       degrees to its wiring (Design failures, section 7.6). Margin now 56.2
+       degrees at worst, peaking 0.60 dB at worst.
+     - row tia_phase_margin in both configurations; own row peaking
+   * - T5
+     - The transfer dipped 0.7 to 1.1 dB between 300 kHz and 60 MHz from the
+       self-heating of the output stages.
+     - degrades group delay
+     - The output pairs are cascoded, so their dissipation moves little with
+       the signal. The ac analysis of ngspice gives the self-heating term the
+       wrong sign, so the real effect is a rise (Design failures, section
+       3.3). It fell from 1.07 to 0.41 dB at tt (transient lock-in, scratch).
+       The ac bench still prints dip_db, 0.4 dB at worst.
+     - figure dip_db of the ac bench, printed; no row, because the ac
+       analysis reads it with the wrong sign
+   * - T6
+     - Transimpedance 60.5 dBohm with HBTs slow and passives fast
+       (hbt_slow_hot).
+     - 1 % margin on transimpedance
+     - The post-amplifier gain comes from a larger RL. The worst
+       transimpedance is now 63.65 dBohm at hbt_slow_hot and 66.35 dBohm at
+       the locked corners.
+     - row transimpedance, run at hbt_slow_hot as well
+   * - T7
+     - The replica half adds as much noise as the signal half, and the
+       channel missed the noise stretch goal by 2 nA.
+     - loses noise stretch
+     - RXF (264 ohm) and CXF (1.95 pF to vee) filter the replica output at
+       310 MHz. Supply rejection is no worse at any frequency (0.3 to 3 dB
+       better, scratch ac with the stimulus on the supply, tt), and the offset
+       improved. Noise now 0.939 uA at worst.
+     - rows noise and noise_stretch; rows offset
+   * - T8
+     - The reference mirror of bias is a feedback loop whose stability was
+       shown nowhere.
+     - unshown stability
+     - The loop is opened between Q1 and Q9 (ports ref_c, ref_d of bias,
+       joined in channel), and bias_loop.sp measures it with Tian's probe.
+       Margin 71.5 degrees at worst.
+     - own row bias_loop_phase_margin
+
+The driver is now cascoded, which reverses the fix of R2. Its tail still sits
+at 0.97 V at ss_cold, because the pair is fed 0.43 V below vccs.

@@ -349,9 +349,11 @@ rules). It moved up and reaches the tie through Metal1.
 
 7.6 Margin lost in extraction
 -----------------------------
-On the extracted pair the TIA loop phase margin fell from 58.3 to 48.2 degrees
-at ss_cold, and the peaking rose from 0.6 to 1.9 dB (tia_loop and ac benches,
-extracted tia_pair). The drawn x node carries 18.6 fF of wiring, k 14.9 fF and
-e 8.3 fF (``signoff extract``). CF grew from 1.75 to 2.4 um square, about 9 fF,
-which gives 55.5 degrees and 0.8 dB at ss_cold on the extracted pair, and costs
-about 1.4 GHz of bandwidth at ss_hot.
+With CF at 1.75 um square (4.9 fF) the channel gave 8.80 GHz, 61.0 degrees of
+TIA loop margin and 0.15 dB of peaking at ss_hot on the schematic, and 7.96
+GHz, 50.5 degrees and 1.40 dB with the extracted pair (ac and tia_loop benches,
+ss_hot). The drawn x node carries 18.6 fF of wiring, k 14.9 fF and e 8.3 fF
+(``signoff extract``). CF is now 2.4 um square, about 9 fF, which gives 56.9
+degrees, 0.52 dB and 7.43 GHz at ss_hot on the extracted pair. The bandwidth
+stretch goal of 8 GHz is missed there, and a CF of 1.9 um still gave only 7.86
+GHz, with 1.2 dB of peaking.

@@ -45,29 +45,33 @@ Q1 is Nx 10, built as two Nx 5 instances, at 4 mA. Bandwidth is flat from Nx
 to Nx 20. Rf is 800 ohm. The channel adds the sinks, the post-amplifier load
 and the replica, and its bandwidth at ss_hot was 6.1 GHz with Rf at 1.1 kohm
 (Design failures, section 2.3). At 800 ohm one half reaches 10.9 GHz at ss_hot in
-the sweep, and the channel 9.5 GHz (signoff run, schematic). The
-transimpedance lost with the lower Rf is made up in the post-amplifier.
+the sweep, and the first channel reached 9.5 GHz (signoff run, schematic).
+The transimpedance lost with the lower Rf is made up in the post-amplifier.
+RF is now 2.84 um long, 1 % more than swept, to make up the loss of the
+replica filter.
 
 4. Error budget
 ===============
 
 The budget below follows from the chosen point. The half's noise is the sweep
-figure, the channel figures are from ``signoff run signoff/channel.toml`` on
-the schematic, and the remainder is the quadrature difference.
+figure, and the channel figures are from ``signoff run signoff/channel.toml``
+with tia_pair as its extracted layout. The replica's output is filtered at 310
+MHz (Design review, T7), so the replica half no longer adds its own noise
+in quadrature with the signal half, and the remainder is the quadrature
+difference between the channel and one half.
 
 =============================================  ===========  ================
 Quantity                                       Value        Source
 =============================================  ===========  ================
 Noise of one half, Nx 10, Rf 800, ss_hot, 85 C 0.756 uA     sweep
-Both halves in quadrature                      1.07 uA      computed
-Channel at ss_hot, 25 uA mean, 85 C            1.202 uA     signoff run
-Sinks, post-amplifier and bias, remainder      0.55 uA      computed
+Channel at ss_hot, 25 uA mean, 85 C            0.898 uA     signoff run
+Sinks, post-amplifier, bias, filtered replica  0.48 uA      computed
 Limit, stretch goal                            1.6, 1.2 uA  specification
-Channel bandwidth, worst (ss_hot)              9.50 GHz     signoff run
-Transimpedance, worst (ss_hot)                 63.1 dBohm   signoff run
+Channel bandwidth, worst (ss_hot)              7.43 GHz     signoff run
+Transimpedance, worst (ss_hot)                 66.35 dBohm  signoff run
 =============================================  ===========  ================
 
-The replica half contributes as much noise as the signal half because its
-output enters the post-amplifier unfiltered. A low-pass filter at xr would
-bring the channel near 0.9 uA at the cost of supply rejection above its
-corner, and is left for the next revision of the input stage.
+The drawn pair's wiring and the larger feedback capacitor CF that restores
+its loop margin take the bandwidth at ss_hot from 8.80 GHz on the schematic to
+7.43 GHz, so the bandwidth stretch goal is missed there (Design failures,
+section 7.6).

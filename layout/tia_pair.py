@@ -124,58 +124,48 @@ def mim(cell, width, length, x, y):
     return device
 
 
-def pmos(cell, width, length, fingers, x, y, tap_below=True):
-    """sg13_hv pmos with a gate strap on top and an n-well tap row above it.
+def mos(cell, kind, width, length, fingers, x, y):
+    """sg13_hv MOS PCell with a gate strap on top, one contact a finger.
 
-    Returns the device with its source/drain strips (alternating, source
-    first), the strap's Metal1 bar and the tap's Metal1 strip.
+    The device carries its source/drain strips (alternating, source first),
+    the strap's Metal1 bar as gate, its top and its right edge.
     """
-    device = Device(cell, "pmosHV", {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+    device = Device(cell, kind, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
     finger = width / fingers
     pitch = length + 0.38
     device.strips = sorted([b for b in device.shapes("Metal1") if b[3] - b[1] > finger / 2],
                            key=lambda b: b[0])
-    right = x + pitch * fingers + 0.3
-    top = y + finger
-
-    # gate strap with one contact a finger
-    rect(cell, "GatPoly", x + 0.34, top + 0.18, x + 0.34 + pitch * (fingers - 1) + length, top + 0.66)
+    device.right = x + pitch * fingers + 0.3
+    device.top = top = y + finger
+    last = x + 0.34 + pitch * (fingers - 1) + length
+    rect(cell, "GatPoly", x + 0.34, top + 0.18, last, top + 0.66)
     for index in range(fingers):
         cx = x + 0.34 + pitch * index + length / 2
         rect(cell, "Cont", cx - 0.08, top + 0.34, cx + 0.08, top + 0.50)
-    device.gate = (x + 0.34, top + 0.29, x + 0.34 + pitch * (fingers - 1) + length, top + 0.55)
+    device.gate = (x + 0.34, top + 0.29, last, top + 0.55)
     rect(cell, "Metal1", *device.gate)
+    return device
 
-    # well taps above and below, well and thick oxide over them all
+
+def pmos(cell, width, length, fingers, x, y, tap_below=True):
+    """pmos with n-well tap rows above and, unless told, below."""
+    device = mos(cell, "pmosHV", width, length, fingers, x, y)
     taps = []
-    for ty in (top + 1.4, y - 2.4) if tap_below else (top + 1.4,):
-        tap = Device(cell, "ntap1", {"w": f"{right - x - 1.0:.2f}u", "l": "1u"}, x + 0.5, ty)
+    for ty in (device.top + 1.4, y - 2.4) if tap_below else (device.top + 1.4,):
+        tap = Device(cell, "ntap1", {"w": f"{device.right - x - 1.0:.2f}u", "l": "1u"}, x + 0.5, ty)
         taps.append(tap.shapes("Metal1", 2)[0])
     device.tap = taps[0]
     device.tap_below = taps[-1]
     bottom = y - 3.1 if tap_below else y - 0.62
-    rect(cell, "NWell", x - 0.62, bottom, right + 0.62, top + 3.1)
-    rect(cell, "ThickGateOx", x - 0.62, bottom, right + 0.62, top + 3.1)
-    device.right = right
+    rect(cell, "NWell", x - 0.62, bottom, device.right + 0.62, device.top + 3.1)
+    rect(cell, "ThickGateOx", x - 0.62, bottom, device.right + 0.62, device.top + 3.1)
     return device
 
 
 def nmos(cell, width, length, fingers, x, y):
-    """sg13_hv nmos with a gate strap on top; substrate taps are placed apart."""
-    device = Device(cell, "nmosHV", {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
-    finger = width / fingers
-    pitch = length + 0.38
-    device.strips = sorted([b for b in device.shapes("Metal1") if b[3] - b[1] > finger / 2],
-                           key=lambda b: b[0])
-    top = y + finger
-    rect(cell, "GatPoly", x + 0.34, top + 0.18, x + 0.34 + pitch * (fingers - 1) + length, top + 0.66)
-    for index in range(fingers):
-        cx = x + 0.34 + pitch * index + length / 2
-        rect(cell, "Cont", cx - 0.08, top + 0.34, cx + 0.08, top + 0.50)
-    device.gate = (x + 0.34, top + 0.29, x + 0.34 + pitch * (fingers - 1) + length, top + 0.55)
-    rect(cell, "Metal1", *device.gate)
-    device.right = x + pitch * fingers + 0.3
-    rect(cell, "ThickGateOx", x - 0.27, y - 0.52, device.right + 0.27, top + 1.0)
+    """nmos; its substrate taps are placed apart."""
+    device = mos(cell, "nmosHV", width, length, fingers, x, y)
+    rect(cell, "ThickGateOx", x - 0.27, y - 0.52, device.right + 0.27, device.top + 1.0)
     return device
 
 

@@ -6,75 +6,114 @@ current of a PIN photodiode (0.25 pF, 10 ohm) and drives the 100 ohm
 differential input of the limiting amplifier that follows.
 
 Each half of the input stage is a cascoded npn13G2 common emitter with an
-emitter follower inside the feedback loop and an rppd feedback resistor. A
-matched replica half, whose input carries a 0.25 pF cap_cmim, makes the pair
-pseudo-differential. An offset loop with an sg13_hv error amplifier and a
-cap_cmim integrator sinks the mean photocurrent at the signal input, so the
-output sits at 0 V differential, the threshold of the next stage.
+emitter follower inside the feedback loop, an rppd feedback resistor and a
+small cap_cmim across it. A matched replica half, whose input carries a
+0.25 pF cap_cmim, makes the pair pseudo-differential, and its output is
+low-pass filtered at 310 MHz so that it adds no noise. An offset loop with an
+sg13_hv error amplifier and a cap_cmim integrator sinks the mean photocurrent
+at the signal input, so the output sits at 0 V differential, the threshold of
+the next stage. The sink current is limited near 1.45 mA by a current mirror,
+and the integrator clamp tracks that limit. A cascoded post-amplifier and a
+cascoded, back-terminated 50 ohm driver follow.
 
 ```
             +---------------- offset_loop (sg13_hv error amplifier, cap_cmim) <-----+
             | vsink                                                                  |
   PD   IN   v                                                                        |
- ---->--[ tia, signal half  ]--xs-->+----------+      +-------------------+  OUTP/OUTN
-        [ tia, replica half ]--xr-->| postamp  |----->| driver, 50 ohm    |--+--> 100 ohm
-         (0.25 pF cap_cmim)         +----------+      +-------------------+
+ ---->--[ tia, signal half  ]--xs------------->+----------+   +----------------+  OUTP/OUTN
+        [ tia, replica half ]--xrf-[RXF,CXF]-xr>| postamp  |-->| driver, 50 ohm |--+--> 100 ohm
+         (0.25 pF cap_cmim)                     +----------+   +----------------+
   IREF, EN --> [ bias: reference, cascode and sink biases, EN buffer, supply header ]
 ```
 
+The pair (tia_pair) is drawn. Its two halves are one cell placed twice,
+mirrored about the axis between them, with the input sinks, the replica
+capacitor and the sink limiter below the inputs.
+
+![Layout of tia_pair](doc/tia_pair_layout.png)
+
 ## 1. Results
 
-The figures below come from `signoff run signoff/channel.toml` on the
-schematic netlists of every block (no layout is extracted yet), at the four
-corners of the specification (tt; ss at 2.375 V and 85 C or -20 C; ff at
-2.625 V and -20 C). The worst value over corners and photocurrents is given,
-with where it occurs.
+The figures below come from `signoff run signoff/channel.toml` with tia_pair
+as its extracted layout and the other blocks as schematic netlists, at the
+four corners of the specification (tt; ss at 2.375 V and 85 C or -20 C; ff at
+2.625 V and -20 C). The worst value over those corners and photocurrents is
+given, with where it occurs.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Transimpedance at 100 MHz, into 100 ohm differential | at least 60 dBohm | 63.1 dBohm | ss_hot, 200 uA | schematic |
-| -3 dB bandwidth | at least 7 GHz (stretch 8) | 9.50 GHz | ss_hot, 200 uA | schematic |
-| Low cutoff of the offset loop | at most 200 kHz | 68.4 kHz | ff_cold, 200 uA | schematic |
-| Input noise to 7.77 GHz at 85 C, from .noise | at most 1.6 uA (stretch 1.2) | 1.202 uA | ss_hot, 25 uA | schematic |
-| Offset at 200 uA, mean plus 3 sigma of 40 seeds | at most 10 uA | 7.16 uA | ss_cold | schematic |
-| PRBS7 eye height at 50 uApp, typical | at least 30 mV | 72.9 mV | tt, 200 uA | schematic |
-| PRBS7 eye height at 50 uApp | at least 30 mV | 65.4 mV | ss_hot, 200 uA | schematic |
-| PRBS7 deterministic jitter, typical | at most 15 ps | 3.07 ps | tt, 200 uA | schematic |
-| PRBS7 deterministic jitter | at most 15 ps | 3.29 ps | ss_cold, 200 uA | schematic |
-| Phase margin of the TIA loop | at least 45 deg | 47.6 deg | ss_cold | schematic |
-| Phase margin of the offset loop | at least 60 deg | 89.9 deg | ff_cold | schematic |
-| Start-up from EN | at most 100 us | 54.0 us | ss_hot, dark | schematic |
-| Largest npn13G2 V_CE | at most 1.5 V | 1.489 V | ff_cold, 1 mA | schematic |
-| Power | at most 95 mW | 57.7 mW | tt, 200 uA | schematic |
+| Transimpedance at 100 MHz, into 100 ohm differential | at least 60 dBohm | 66.35 dBohm | ss_hot, 200 uA | tia_pair extracted |
+| -3 dB bandwidth | at least 7 GHz (stretch 8) | 7.43 GHz | ss_hot, 200 uA | tia_pair extracted |
+| Low cutoff of the offset loop | at most 200 kHz | 86.8 kHz | ff_cold, 200 uA | tia_pair extracted |
+| Input noise to 7.77 GHz at 85 C, from .noise | at most 1.6 uA (stretch 1.2) | 0.898 uA | ss_hot, 25 uA | tia_pair extracted |
+| Offset at 200 uA, mean plus 3 sigma of 40 seeds | at most 10 uA | 4.99 uA | ss_cold | tia_pair extracted |
+| PRBS7 eye height at 50 uApp, typical | at least 30 mV | 106.2 mV | tt, 200 uA | tia_pair extracted |
+| PRBS7 eye height at 50 uApp | at least 30 mV | 97.7 mV | ss_hot, 200 uA | tia_pair extracted |
+| PRBS7 deterministic jitter, typical | at most 15 ps | 1.30 ps | tt, 200 uA | tia_pair extracted |
+| PRBS7 deterministic jitter | at most 15 ps | 3.55 ps | ss_hot, 200 uA | tia_pair extracted |
+| Phase margin of the TIA loop | at least 45 deg | 56.3 deg | ss_cold | tia_pair extracted |
+| Phase margin of the offset loop | at least 60 deg | 89.8 deg | ff_cold | tia_pair extracted |
+| Start-up from EN | at most 100 us | 59.7 us | ss_hot, 1 mA | tia_pair extracted |
+| Largest npn13G2 V_CE | at most 1.5 V | 1.353 V | ff_cold, 1 mA | tia_pair extracted |
+| Power | at most 95 mW | 58.2 mW | tt, 200 uA | tia_pair extracted |
 | Model bandwidth against transistors | at most 10 % | not measured | | model not built |
 
-Mismatch is run on the offset row only, with 40 fixed seeds a corner. No
-block has been drawn or extracted and the real-number model does not exist
-yet, so the model row is not measured. These parts stand in `signoff/pending`.
+Mismatch is run on the offset row only, with 40 fixed seeds a corner. The
+real-number model does not exist yet, so the model row is not measured and
+stands in `signoff/pending`. The bandwidth stretch goal is missed at ss_hot.
+There the schematic gave 8.80 GHz, and the drawn pair's wiring with the larger
+feedback capacitor that restores its loop margin brings it to 7.43 GHz
+(Design failures, section 7.6).
 
-The noise stretch goal is missed by 2 nA. With IREF missing and EN high, the
-largest V_CE is 2.62 V (vce bench, ff_cold, schematic). No row judges this case
-because a missing reference is outside the operating conditions.
+The project holds the channel to more than the specification. Its own rows
+are judged in the same run, and one crossed corner, hbt_slow_hot (tt MOS, HBTs
+slow, resistors and capacitors fast, 2.375 V, 85 C), is added to the four,
+because the sink range, the start-up and the transimpedance were shortest
+there. Every row without a corner list of its own runs at hbt_slow_hot too.
+The table gives the project's rows, with the same run.
 
-The project's own rows hold the end of the start-up run to a live channel, so
-that a channel stuck in limiting cannot pass the start-up row. They give at
-most 2.44 uA of input-referred output after 250 us and at least 63.5 dBohm for
-a 5 uA step (ss_hot, 1 mA, schematic).
+| Own row | Limit | Worst | Where |
+|---|---|---|---|
+| Output at the end of the start-up run, input-referred | within 10 uA | 1.22 uA | hbt_slow_hot, 1 mA |
+| Transimpedance of a 5 uA step after start-up | at least 60 dBohm | 63.8 dBohm | hbt_slow_hot |
+| Peaking above the 100 MHz transimpedance | at most 1.0 dB | 0.60 dB | ss_cold |
+| Largest V_CE, ss at 2.625 V and -20 C | at most 1.5 V | 1.405 V | 1 mA |
+| Largest V_CE, ff at 2.625 V and 85 C | at most 1.5 V | 1.419 V | 1 mA |
+| Largest V_CE with IREF open and EN high | at most 1.5 V | 0.114 V | hbt_slow_hot |
+| Phase margin of the bias reference loop | at least 60 deg | 71.5 deg | hbt_slow_hot |
+
+At hbt_slow_hot the transimpedance is 63.65 dBohm, the bandwidth 8.22 GHz, the
+noise 0.939 uA and the eye height 70.4 mV. Every bench was also run once at
+seven crossed corners outside CI, before the repairs, after them and on the
+extracted pair (Crossed corners).
+
+The ac bench also prints the deepest dip below the 100 MHz value between 300
+kHz and 100 MHz (dip_db, 0.4 dB at worst). It is the self-heating of the
+output stages, which the ac analysis of ngspice reads with the wrong sign, so
+in a transient the low-frequency gain is about 0.4 dB higher instead (Design
+failures, section 3.3).
+
+The drawn pair passes the kit's DRC deck and LVS (`signoff run
+signoff/tia_pair.toml`), and its own row, the TIA loop phase margin on the
+extracted pair with the post-amplifier, sinks and bias as loads, gives 56.3
+degrees at worst.
 
 The wall time of each bench at one corner, on the 8-core machine that made
 the figures above, is a benchmark only and no test is timed.
 
 | Bench | Corner | Runs | Wall time |
 |---|---|---|---|
-| ac | tt | 2 | 1.7 s |
-| noise | tt | 2 | 1.7 s |
-| offset | tt | 40 | 8.9 s |
-| eye | tt | 2 | 36 s |
-| tia_loop | tt | 1 | 1.7 s |
-| offset_loop | tt | 1 | 2.0 s |
-| startup | tt | 3 | 15 s |
-| vce | ff_cold | 3 | 35 s |
-| power | tt | 1 | 4.6 s |
+| ac | tt | 2 | 3 s |
+| noise | tt | 2 | 3 s |
+| offset | tt | 40 | 15 s |
+| eye | tt | 2 | 60 s |
+| tia_loop | tt | 1 | 3 s |
+| offset_loop | tt | 1 | 3 s |
+| bias_loop | tt | 1 | 2 s |
+| startup | tt | 3 | 30 s |
+| vce | ff_cold | 3 | 300 s |
+| vce_noiref | tt | 1 | 15 s |
+| power | tt | 1 | 6 s |
 
 ## 2. Use
 
@@ -87,13 +126,21 @@ make eye
 make check
 ```
 
-`make check` netlists every schematic with xschem, runs the pytest cases of
-the eye, noise and V_CE extractors, runs `signoff run` on each configuration
-in `signoff/`, and prints `signoff/pending`. CI runs it through `.ci/run`,
-which installs what it uses first.
+`make check` netlists every schematic with xschem, draws tia_pair with
+KLayout, runs the pytest cases of the eye, noise and V_CE extractors, runs
+`signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`. CI runs it through `.ci/run`, which installs what it uses
+first.
 
-`make sweep` repeats the sizing sweep of Q1 and Rf (Sizing of the input stage, section 1).
-`make patterns` rewrites the generated PRBS7 pattern files in `benches/`.
+The other targets are listed below.
+
+| Target | Does |
+|---|---|
+| `make layout` | draws build/gds/tia_pair.gds from layout/tia_pair.py |
+| `make plot` | rewrites doc/tia_pair_layout.png from the drawn pair |
+| `make crossed STAGE=name` | runs every bench once at the seven crossed corners and writes doc/crossed/name.csv; `CROSSED_FLAGS=--schematic` runs the pair from its schematic |
+| `make sweep` | repeats the sizing sweep of Q1 and Rf (Sizing of the input stage, section 1) |
+| `make patterns` | rewrites the generated PRBS7 pattern files in `benches/` |
 
 ## 3. Sign-off
 
@@ -103,6 +150,15 @@ LVS and the extracted netlist. Only a last line of SIGNOFF PASS is signed off.
 While rows or parts are still open, the run ends in SIGNOFF OPEN and the open
 items stand in `signoff/pending` with their reasons.
 
+There are two configurations. `signoff/channel.toml` (kind models) runs every
+bench on the whole channel, with tia_pair from its extracted layout.
+`signoff/tia_pair.toml` (kind analog) judges the drawn pair's DRC, LVS and
+extraction, and its phase-margin row on the extracted pair alone. Its bench
+takes the neighbouring blocks as plain subcircuits from build/netlist/plain.
+Each configuration carries one planted fault: the offset loop's clamp
+resistor ten times too short, caught by startup_final, and the replica
+capacitor strapped to the signal input, caught by LVS.
+
 The channel has no clocked logic. EN is a static level that the bias block
 buffers with sg13_hv inverters, so the logic checks of the specification
 (self-checking bench, reset test, stock OpenROAD flow, planted logic fault)
@@ -110,17 +166,20 @@ have nothing to judge.
 
 ## 4. Files and tools
 
+The repository is laid out as follows.
+
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: tia (inside tia_pair), tia_pair, postamp, driver, offset_loop, bias |
+| layout/ | the drawing script of tia_pair and the script of its picture |
 | netlist/channel.sp | the channel above the leaf cells (channel_open, channel) |
 | benches/ | ngspice decks, one a bench, and the generated PRBS7 patterns |
 | easylight/ | eye, noise and V_CE extractors, PRBS generator |
-| scripts/ | sizing sweep, eye plot |
-| signoff/ | configuration, the locked limits, the pending list |
+| scripts/ | sizing sweep, eye plot, crossed-corner runs |
+| signoff/ | configurations, the locked limits, the pending list |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | sizing, design review, failures |
+| doc/ | sizing, design review, crossed corners, failures, layout picture |
 
-The machine needs ngspice, xschem, signoff, GNU make, Python 3 and the
-IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs pytest, matplotlib and
-NumPy from PyPI.
+The machine needs ngspice, xschem, KLayout, Magic, netgen, signoff, GNU make,
+Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs pytest,
+matplotlib and NumPy from PyPI.
