@@ -5,9 +5,11 @@
 """Run every bench of the channel once at each crossed corner.
 
 Each corner of scripts/crossed.toml that is not a corner of the locked limits
-gets one ``signoff sim`` of all benches. The verdict on each row is the one
-that signoff sim prints, copied into doc/crossed/STAGE.csv with the worst
-value and where it occurs. A corner whose run stops is written as such.
+gets one ``signoff sim`` of all benches. The verdict on each row of the
+specification is the one that signoff sim prints, copied into
+doc/crossed/STAGE.csv with the worst value and where it occurs. The figures of
+the project's own rows are copied as printed, one line a run. A corner whose
+run stops is written as such.
 """
 
 import argparse
@@ -84,8 +86,9 @@ def rows_of(text, corner, benches):
     return rows
 
 
-# figures that the datasheet reports and no row judges
-UNJUDGED = {"vce_noiref.vce_noiref_v"}
+# figures of the project's own rows, which scripts/crossed.toml leaves out
+UNJUDGED = {"vce_noiref.vce_noiref_v", "bias_loop.pm_deg", "ac.peak_db", "ac.dip_db",
+            "startup.final_ua", "startup.zt_step_dbohm"}
 
 
 # ---------------------------------------------------------------- main

@@ -1,0 +1,68 @@
+# ============================================================================
+# channel.inc - cells, simulator settings and benches of the channel
+# ============================================================================
+# Included by signoff/channel.toml and by scripts/crossed.toml.
+
+[library]
+cells     = ["tia_pair", "postamp", "driver", "offset_loop", "bias"]
+schematic = "build/netlist/{cell}.spice"
+
+# the drawn pair runs in every bench as its extracted netlist
+[[cell]]
+name   = "tia_pair"
+layout = "build/gds/tia_pair.gds"
+
+[models]
+no_liberty = "the channel is analog with no logic, so its rows judge ngspice benches and no Liberty exists"
+
+[spice]
+options = "reltol=1e-4 rshunt=1e10"
+
+# ---------------------------------------------------------------- benches
+[[bench]]
+name = "ac"
+deck = "benches/ac.sp"
+
+[[bench]]
+name = "noise"
+deck = "benches/noise.sp"
+post = "python3 -m easylight.noise $SIGNOFF_DIR/noise.txt --from 1e6 --to 7.77e9"
+
+[[bench]]
+name = "offset"
+deck = "benches/offset.sp"
+
+[[bench]]
+name = "eye"
+deck = "benches/eye.sp"
+post = "python3 -m easylight.eye $SIGNOFF_DIR/eye.txt --ui 100e-12 --start 12.7e-9 --stop 25.4e-9 --pattern prbs7 --bits 127"
+
+[[bench]]
+name = "tia_loop"
+deck = "benches/tia_loop.sp"
+
+[[bench]]
+name = "offset_loop"
+deck = "benches/offset_loop.sp"
+
+[[bench]]
+name = "bias_loop"
+deck = "benches/bias_loop.sp"
+
+[[bench]]
+name = "startup"
+deck = "benches/startup.sp"
+
+[[bench]]
+name = "vce"
+deck = "benches/vce.sp"
+post = "python3 -m easylight.vce $SIGNOFF_DIR/listing.txt $SIGNOFF_DIR/vce_off.raw $SIGNOFF_DIR/vce_run.raw"
+
+[[bench]]
+name = "vce_noiref"
+deck = "benches/vce_noiref.sp"
+post = "python3 -m easylight.vce --name vce_noiref_v $SIGNOFF_DIR/listing.txt $SIGNOFF_DIR/vce_noiref.raw"
+
+[[bench]]
+name = "power"
+deck = "benches/power.sp"
