@@ -23,7 +23,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "scripts/crossed.toml"
 LOCKED  = "signoff/channel.limits.toml"
-CHANNEL = "signoff/channel.toml"
+CHANNEL = "signoff/channel.inc"
 
 ROW_LINE    = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the (\w+))?: (.*)$")
 FIGURE_LINE = re.compile(r"^(\S+) (\S+)(?: \S+)*: (.*)$")
