@@ -13,12 +13,17 @@ run once at the seven corners below, outside CI, with
 
    make crossed STAGE=before       # or after, extracted
 
-which runs ``signoff sim`` on scripts/crossed.toml (signoff/channel.toml with
-the corners added) one corner at a time, and writes the verdict that signoff
-prints for each row into doc/crossed/STAGE.csv. The verdicts and figures in
-the tables are signoff's, and the tables are generated files. A row of the
-specification that names fewer corners (the typical eye, offset, V_CE, power)
-is run at the crossing all the same.
+which runs ``signoff sim`` on scripts/crossed.toml (the channel's cells and
+benches with the specification's rows and the corners below) one corner at a
+time, and writes the verdict that signoff prints for each row into
+doc/crossed/STAGE.csv. The verdicts and figures in the tables are signoff's,
+and the tables are generated files. A row of the specification that names
+fewer corners (the typical eye, offset, V_CE, power) is run at the crossing all
+the same. The first table also holds the project's own start-up rows, judged.
+In the later tables the project's own rows are not judged at the crossings,
+and their figures (peak_db, dip_db, final_ua, zt_step_dbohm, the V_CE with
+IREF open and the reference loop's margin) are printed as they come, one line
+a run.
 
 The crossings are listed in the table below.
 

@@ -162,16 +162,19 @@ delay is about 5 us.
 With an rhigh clamp resistor the clamp never acted at ss_cold, because of
 rhigh's temperature coefficient, so it is rppd now. A clamp set at 1.25 mA at
 tt left 62 uA of residue at 1 mA, because a weak-inversion clamp on vint
-cannot tell 1.04 mA from 1.24 mA. It is set higher. In the channel with 3 mA of light the signal sink
-settles at 2.03 mA at tt and 1.99 mA at ss_cold (120 us transient, schematic),
-against the planned 1.24 mA, so the clamp stays open in the pending list.
+cannot tell 1.04 mA from 1.24 mA. It was set higher. In the first channel with 3 mA of light the
+signal sink settled at 2.03 mA at tt and 1.99 mA at ss_cold (120 us transient,
+schematic), against the planned 1.24 mA. The sink is now limited by MSL and
+the clamp tracks that limit (sections 4.6 and 4.7, Design review, T3).
 
 4.5 Sink split
 --------------
 Both sink bases on vsink give no turn-on threshold, and a soft second device
 saturated the low-noise one. QSA now has 2 kohm, QSB is Nx 4 over 30 ohm, and
-the RSO and RSL divider sets QSB's turn-on. The stand-in transient stopped
-with "timestep too small" in QSP at a 200 ns step, and ran at 100 ns.
+the RSO and RSL divider set QSB's turn-on in the first channel. The stand-in
+transient stopped with "timestep too small" in QSP at a 200 ns step, and ran
+at 100 ns. The divider has since given way to a fixed level shift and a
+current limit (Design review, T3).
 
 4.6 Clamp replica in strong inversion
 -------------------------------------
@@ -245,8 +248,9 @@ a few nanoseconds before vbn came up. It is fed from vccs.
 5.5 Post-amplifier load in limiting
 -----------------------------------
 A full input step bounced the top of the post-amplifier loads during the tail
-slew, and the off side reached 1.72 V at ff_cold. The drop resistor is 118
-ohm with 2 pF at its top, and vbn has local bypasses.
+slew, and the off side reached 1.72 V at ff_cold. The drop resistor became 118
+ohm with 2 pF at its top, and vbn got local bypasses. With the cascoded pair
+the drop resistor is now 55 ohm (section 5.6).
 
 5.6 Cascode bias of the post-amplifier
 --------------------------------------
