@@ -250,7 +250,7 @@ a few nanoseconds before vbn came up. It is fed from vccs.
 A full input step bounced the top of the post-amplifier loads during the tail
 slew, and the off side reached 1.72 V at ff_cold. The drop resistor became 118
 ohm with 2 pF at its top, and vbn got local bypasses. With the cascoded pair
-the drop resistor is now 55 ohm (section 5.6).
+the drop resistor is now 55 ohm.
 
 5.6 Cascode bias of the post-amplifier
 --------------------------------------

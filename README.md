@@ -98,22 +98,8 @@ signoff/tia_pair.toml`), and its own row, the TIA loop phase margin on the
 extracted pair with the post-amplifier, sinks and bias as loads, gives 56.3
 degrees at worst.
 
-The wall time of each bench at one corner, on the 8-core machine that made
-the figures above, is a benchmark only and no test is timed.
-
-| Bench | Corner | Runs | Wall time |
-|---|---|---|---|
-| ac | tt | 2 | 3 s |
-| noise | tt | 2 | 3 s |
-| offset | tt | 40 | 15 s |
-| eye | tt | 2 | 60 s |
-| tia_loop | tt | 1 | 3 s |
-| offset_loop | tt | 1 | 3 s |
-| bias_loop | tt | 1 | 2 s |
-| startup | tt | 3 | 30 s |
-| vce | ff_cold | 3 | 300 s |
-| vce_noiref | tt | 1 | 15 s |
-| power | tt | 1 | 6 s |
+The wall time of a whole `.ci/run` on the 8-core machine that made the figures
+above is given in section 3. It is a benchmark only, and no test is timed.
 
 ## 2. Use
 
