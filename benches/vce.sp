@@ -4,10 +4,12 @@
 .include benches/harness.inc
 .include benches/prbs7_burst.inc
 
-* EN rises at 1 us; a full-extinction burst (0 to 2 iavg) starts at 110 us
+* EN rises at 1 us; a full-extinction burst (0 to 2 iavg) starts at 110 us,
+* gated on with the 25 ps edge of the pattern; a 10 ps gate stopped the run at
+* ff and 85 C with "timestep too small"
 ven     enx  0    pwl(0 0 1u 0 1.0001u {vdd})
 xpat    pat  prbs7_pattern
-vgate   burst 0   pwl(0 0 110u 0 110.00001u 1)
+vgate   burst 0   pwl(0 0 110u 0 110.000025u 1)
 bpd     vcc  pda  i={iavg}*(1+2*v(pat)*v(burst))
 xdut    in outp outn iref en vcc 0 channel
 
