@@ -51,8 +51,6 @@ plot: build/gds/tia_pair.gds
 patterns:
 	$(PYTHON) -m easylight.prbs pwl --pattern prbs7 --bits 264 --ui 100e-12 --edge 25e-12 \
 	    --out benches/prbs7.inc
-	$(PYTHON) -m easylight.prbs pwl --pattern prbs7 --bits 264 --ui 100e-12 --edge 25e-12 \
-	    --delay 110e-6 --out benches/prbs7_burst.inc
 
 # ---------------------------------------------------------------- checks
 test: deps

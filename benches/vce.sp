@@ -2,31 +2,38 @@
 * ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
-.include benches/prbs7_burst.inc
+.include benches/prbs7.inc
 
-* EN rises at 1 us; a full-extinction burst (0 to 2 iavg) starts at 110 us,
-* gated on with the 25 ps edge of the pattern; a 10 ps gate stopped the run at
-* ff and 85 C with "timestep too small"
+* EN rises at 1 us in the start-up run, and the burst gate stays closed there
 ven     enx  0    pwl(0 0 1u 0 1.0001u {vdd})
 xpat    pat  prbs7_pattern
-vgate   burst 0   pwl(0 0 110u 0 110.000025u 1)
+vgate   burst 0   pwl(0 0 1 0)
 bpd     vcc  pda  i={iavg}*(1+2*v(pat)*v(burst))
 xdut    in outp outn iref en vcc 0 channel
 
 .control
 set num_threads=1
-* A tighter truncation tolerance carries the extracted pair through the burst
-* at 85 C, where the default stopped with "timestep too small".
-option method=gear reltol=1e-4 trtol=1
+option method=gear reltol=1e-4
 listing expand > listing.txt
 
 * EN low
 op
 write vce_off.raw
 
-* start-up, then 109 us of settled operation with EN high, then the burst
-tran 20n 110.026u 0 20n
+* start-up, then 109 us of settled operation with EN high
+tran 20n 110u 0 20n
 write vce_run.raw
 
+* The full-extinction burst (0 to 2 iavg) starts from the operating point with
+* EN high and the input at its mean, where the offset loop has settled, and is
+* gated on with the pattern's 25 ps edge. At the end of the start-up run it
+* stopped with "timestep too small" on the extracted pair; from the operating
+* point and with a gmin of 0.1 nS it runs through.
+let supply = v(vcc)[0]
+alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vgate[pwl] = [ 0 0 25e-12 1 ]
+option gmin=1e-10
+tran 2p 26.4n 0 2p
+write vce_burst.raw
 .endc
 .end

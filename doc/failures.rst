@@ -132,6 +132,27 @@ The circuit fault is now clamp_resistor_decade in the offset loop (RCL ten times
 too short). It passes the start-up row at tt in 12.8 us and fails
 startup_final there with 0.23 A input-referred (startup bench, tt).
 
+3.5 The overload burst on the extracted pair
+--------------------------------------------
+With the extracted pair, the full-extinction burst at 1 mA stopped with
+"timestep too small" a few nanoseconds in, on Q2, QK or a post-amplifier
+cascode depending on the options (vce bench, ff_cold at 85 C and ss_cold at
+2.625 V, 1 mA). A tighter truncation tolerance carried the 85 C case but made
+the cold start-up run take 26 minutes and still stopped the cold burst. The
+burst now runs on its own from the operating point at the mean, gated on with
+the pattern's 25 ps edge, with a gmin of 0.1 nS. Both cases run through in
+about three minutes (scratch runs of the bench's deck), and the largest V_CE at
+85 C, 1 mA is 1.419 V.
+
+3.6 Operating point of some mismatch samples
+--------------------------------------------
+At the crossing ff_hot_lv, 5 of the 40 mismatch samples of the offset bench
+lost the operating point to "temperature limiting function received NaN" in
+the HBT self-heating model (crossed run, schematic). Start values on vccs and
+vbn recovered one of them, and no option of gmin or source stepping, supply
+shunt or start value on the inputs recovered the others. The locked corners
+converge for all 40 samples.
+
 4. Offset loop and sinks
 ========================
 
