@@ -7,10 +7,6 @@ ipd     vcc  pda  dc {iavg} ac 1
 ven     enx  0    {vdd}
 xdut    in outp outn iref en vcc 0 channel
 
-* Some mismatch samples at hot crossings lost the operating point in the HBT
-* self-heating model; start values on the switched supply and vbn hold it.
-.nodeset v(xdut.xopen.vccs)={vdd} v(xdut.xopen.vbn)=0.8
-
 .control
 set num_threads=1
 op

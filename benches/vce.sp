@@ -26,14 +26,13 @@ write vce_run.raw
 
 * The full-extinction burst (0 to 2 iavg) starts from the operating point with
 * EN high and the input at its mean, where the offset loop has settled, and is
-* gated on with the pattern's 25 ps edge. At the end of the start-up run it
-* stopped with "timestep too small" on the extracted pair; from the operating
-* point and with a gmin of 0.1 nS it runs through.
+* gated on with the pattern's 25 ps edge. The step is 2.5 ps, a divisor of the
+* 12.5 ps grid on which the pattern's corners lie: with 2 ps, the time came to
+* within rounding of a corner and ngspice stopped on a 2.5e-24 s step.
 let supply = v(vcc)[0]
 alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vgate[pwl] = [ 0 0 25e-12 1 ]
-option gmin=1e-10
-tran 2p 26.4n 0 2p
+tran 2.5p 26.4n 0 2.5p
 write vce_burst.raw
 .endc
 .end

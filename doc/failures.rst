@@ -139,10 +139,15 @@ With the extracted pair, the full-extinction burst at 1 mA stopped with
 cascode depending on the options (vce bench, ff_cold at 85 C and ss_cold at
 2.625 V, 1 mA). A tighter truncation tolerance carried the 85 C case but made
 the cold start-up run take 26 minutes and still stopped the cold burst. The
-burst now runs on its own from the operating point at the mean, gated on with
-the pattern's 25 ps edge, with a gmin of 0.1 nS. Both cases run through in
-about three minutes (scratch runs of the bench's deck), and the largest V_CE at
-85 C, 1 mA is 1.419 V.
+burst was moved to a run of its own from the operating point at the mean,
+gated on with the pattern's 25 ps edge. That run then stopped at 15.79 ns in
+the dark and at 200 uA (ff_cold at 85 C, both supplies) with a 2.5e-24 s step
+on a post-amplifier transistor whose nodes had not moved. The 2 ps step did
+not divide the 12.5 ps grid of the pattern's corners, and the time came to
+within rounding of a corner; no option of gmin, integration method, solver or
+breakpoint spacing changed the stopping time (scratch runs of the burst
+alone). The step is now 2.5 ps, and all nine runs of the vce rows complete
+(``signoff sim signoff/channel.toml vce``, extracted pair).
 
 3.6 Operating point of some mismatch samples
 --------------------------------------------
