@@ -141,22 +141,41 @@ cascode depending on the options (vce bench, ff_cold at 85 C and ss_cold at
 the cold start-up run take 26 minutes and still stopped the cold burst. The
 burst was moved to a run of its own from the operating point at the mean,
 gated on with the pattern's 25 ps edge. That run then stopped at 15.79 ns in
-the dark and at 200 uA (ff_cold at 85 C, both supplies) with a 2.5e-24 s step
-on a post-amplifier transistor whose nodes had not moved. The 2 ps step did
-not divide the 12.5 ps grid of the pattern's corners, and the time came to
-within rounding of a corner; no option of gmin, integration method, solver or
-breakpoint spacing changed the stopping time (scratch runs of the burst
-alone). The step is now 2.5 ps, and all nine runs of the vce rows complete
-(``signoff sim signoff/channel.toml vce``, extracted pair).
+the dark and at 200 uA (ff_cold at 85 C, both supplies) on a post-amplifier
+transistor whose nodes had not moved: at a corner of the pattern, Newton
+failed until the step was cut to 2.5e-24 s. No option of gmin, integration
+method, solver, iteration limit or breakpoint spacing moved the stopping time
+(scratch runs of the burst alone), and a step of 2.5 ps, which divides the
+12.5 ps grid of the pattern's corners, carried these cases. It stopped in the
+same way at 4.49 ns on Q1a at ff_hot_hv, 1 mA (crossed run, schematic). The
+step is now 1 ps, as in the eye bench. All nine runs of the vce rows complete
+with it (``signoff sim signoff/channel.toml vce``, extracted pair), and the
+finer step finds a higher peak in the cold burst: 1.462 V at ss_cold, 2.625 V,
+1 mA, against 1.422 V with 2.5 ps.
 
 3.6 Operating point of some mismatch samples
 --------------------------------------------
 At the crossing ff_hot_lv, 5 of the 40 mismatch samples of the offset bench
 lost the operating point to "temperature limiting function received NaN" in
 the HBT self-heating model (crossed run, schematic). Start values on vccs and
-vbn recovered one of them, and no option of gmin or source stepping, supply
-shunt or start value on the inputs recovered the others. The locked corners
-converge for all 40 samples.
+vbn recovered one of them, but then sample 15 at the locked ss_hot lost its
+operating point in the same way (CI run of ``signoff run``). In scratch runs
+of the failing samples (ss_hot sample 15; ff_hot_lv samples 2 and 16, with
+the extracted pair), no set of start values carried all three: vbn alone
+carried only the ss_hot sample, vccs alone only ff_hot_lv sample 16, and
+every main net of the channel at the values of a converged sample only the
+ss_hot sample. Options of gmin, source stepping, iteration
+limits, the KLU solver and skipping the first iteration did not help. The
+transient operating point of ngspice stopped with "timestep too small", or,
+run for 200 us with a 20 us supply ramp, ended away from the DC solution, with
+almost no transimpedance in the ac run that followed. A DC sweep of the
+temperature from 25 C reached 85 C for all three, but for the two ff_hot_lv
+samples the ac run that follows computed its operating point anew and lost it
+again. The bench runs without
+start values, and all 160 samples of the four locked corners converge
+(``signoff sim signoff/channel.toml offset``, extracted pair). At ff_hot_lv,
+7 of 40 samples do not (scratch run of the crossed configuration), and the
+crossing stands in signoff/pending.
 
 4. Offset loop and sinks
 ========================
