@@ -98,11 +98,18 @@ def main():
     parser.add_argument("-j", "--cores", type=int, default=8)
     parser.add_argument("--schematic", action="store_true",
                         help="simulate the schematic of a drawn cell instead of its layout")
+    parser.add_argument("--bench", action="append",
+                        help="run only this bench (repeatable); the default is every bench")
     parser.add_argument("--from-logs", action="store_true",
                         help="read the logs of an earlier run of the stage instead of running")
     args = parser.parse_args()
 
     benches = bench_names()
+    if args.bench:
+        unknown = sorted(set(args.bench) - set(benches))
+        if unknown:
+            parser.error(f"no bench named {', '.join(unknown)}")
+        benches = [bench for bench in benches if bench in args.bench]
     table = []
     failed = 0
     for corner in crossed_corners():
