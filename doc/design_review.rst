@@ -149,8 +149,9 @@ layout and the other blocks as schematics, unless a scratch run is named.
      - blocks vce
      - The overload clamp follows k through 2 and 6.6 kohm instead of 5.9 and
        19.5 kohm. RC7 takes 0.32 V off bias Q7. The post-amplifier and the
-       driver are cascoded. Largest V_CE now 1.353 V at ff_cold, 1.405 V at
-       ss_cold_hv.
+       driver are cascoded. Largest V_CE now 1.353 V at ff_cold, 1.462 V at
+       ss_cold at 2.625 V and 1.419 V at ff_cold at 85 C (CI run of
+       signoff/channel.toml, extracted pair, 1 ps burst step).
      - row vce; own rows vce_cold_high_supply and vce_hot
    * - T2
      - The unjudged IREF-missing transient stopped with "timestep too small"

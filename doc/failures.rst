@@ -147,11 +147,15 @@ failed until the step was cut to 2.5e-24 s. No option of gmin, integration
 method, solver, iteration limit or breakpoint spacing moved the stopping time
 (scratch runs of the burst alone), and a step of 2.5 ps, which divides the
 12.5 ps grid of the pattern's corners, carried these cases. It stopped in the
-same way at 4.49 ns on Q1a at ff_hot_hv, 1 mA (crossed run, schematic). The
-step is now 1 ps, as in the eye bench. All nine runs of the vce rows complete
-with it (``signoff sim signoff/channel.toml vce``, extracted pair), and the
-finer step finds a higher peak in the cold burst: 1.462 V at ss_cold, 2.625 V,
-1 mA, against 1.422 V with 2.5 ps.
+same way at 4.49 ns on Q1a at ff_hot_hv, 1 mA (crossed run, schematic) and
+at 15.79 ns on Q2 at sf_hot, 1 mA (crossed run, extracted). The step is now 1
+ps, as in the eye bench. All nine runs of the vce rows complete with it
+(``signoff sim signoff/channel.toml vce``, extracted pair), as do both
+crossings (Crossed corners, section 5), and the finer step finds a higher peak
+in the cold burst: 1.462 V at ss_cold, 2.625 V, 1 mA, against 1.422 V with 2.5
+ps. At fs_cold, 1 mA, the operating point of the burst run does not converge
+on either netlist, while the start-up run before it completes; that crossing
+stands in signoff/pending.
 
 3.6 Operating point of some mismatch samples
 --------------------------------------------
@@ -174,8 +178,9 @@ samples the ac run that follows computed its operating point anew and lost it
 again. The bench runs without
 start values, and all 160 samples of the four locked corners converge
 (``signoff sim signoff/channel.toml offset``, extracted pair). At ff_hot_lv,
-7 of 40 samples do not (scratch run of the crossed configuration), and the
-crossing stands in signoff/pending.
+5 of 40 samples do not on the schematic and 7 of 40 on the extracted pair
+(Crossed corners, sections 3 and 4), and the crossing stands in
+signoff/pending.
 
 4. Offset loop and sinks
 ========================

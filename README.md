@@ -77,7 +77,7 @@ The table gives the project's rows, with the same run.
 | Output at the end of the start-up run, input-referred | within 10 uA | 1.22 uA | hbt_slow_hot, 1 mA |
 | Transimpedance of a 5 uA step after start-up | at least 60 dBohm | 63.8 dBohm | hbt_slow_hot |
 | Peaking above the 100 MHz transimpedance | at most 1.0 dB | 0.60 dB | ss_cold |
-| Largest V_CE, ss at 2.625 V and -20 C | at most 1.5 V | 1.405 V | 1 mA |
+| Largest V_CE, ss at 2.625 V and -20 C | at most 1.5 V | 1.462 V | 1 mA |
 | Largest V_CE, ff at 2.625 V and 85 C | at most 1.5 V | 1.419 V | 1 mA |
 | Largest V_CE with IREF open and EN high | at most 1.5 V | 0.114 V | hbt_slow_hot |
 | Phase margin of the bias reference loop | at least 60 deg | 71.5 deg | hbt_slow_hot |
@@ -85,7 +85,11 @@ The table gives the project's rows, with the same run.
 At hbt_slow_hot the transimpedance is 63.65 dBohm, the bandwidth 8.22 GHz, the
 noise 0.939 uA and the eye height 70.4 mV. Every bench was also run once at
 seven crossed corners outside CI, before the repairs, after them and on the
-extracted pair (Crossed corners).
+extracted pair (Crossed corners). On the extracted pair every binding row is
+met there where it has a figure. The offset at ff_hot_lv (7 of 40 mismatch
+samples lose the operating point in ngspice) and the V_CE of the 1 mA burst at
+fs_cold (its operating point does not converge) have none, and stand in
+`signoff/pending` with the bandwidth stretch goal, 7.51 GHz at sf_hot.
 
 The ac bench also prints the deepest dip below the 100 MHz value between 300
 kHz and 100 MHz (dip_db, 0.4 dB at worst). It is the self-heating of the
@@ -124,7 +128,7 @@ The other targets are listed below.
 |---|---|
 | `make layout` | draws build/gds/tia_pair.gds from layout/tia_pair.py |
 | `make plot` | rewrites doc/tia_pair_layout.png from the drawn pair |
-| `make crossed STAGE=name` | runs every bench once at the seven crossed corners and writes doc/crossed/name.csv; `CROSSED_FLAGS=--schematic` runs the pair from its schematic |
+| `make crossed STAGE=name` | runs every bench once at the seven crossed corners and writes doc/crossed/name.csv; `CROSSED_FLAGS=--schematic` runs the pair from its schematic, and `--bench NAME` in it runs one bench |
 | `make sweep` | repeats the sizing sweep of Q1 and Rf (Sizing of the input stage, section 1) |
 | `make patterns` | rewrites the generated PRBS7 pattern files in `benches/` |
 
@@ -144,6 +148,11 @@ takes the neighbouring blocks as plain subcircuits from build/netlist/plain.
 Each configuration carries one planted fault: the offset loop's clamp
 resistor ten times too short, caught by startup_final, and the replica
 capacitor strapped to the signal input, caught by LVS.
+
+A whole `.ci/run` on a clean clone took 24 min 56 s of wall time on the
+8-core machine that made the figures of section 1, in the run that gave the
+V_CE rows, while crossed-corner runs (Crossed corners, section 5) shared the
+machine. It is a benchmark only; no test is timed.
 
 The channel has no clocked logic. EN is a static level that the bias block
 buffers with sg13_hv inverters, so the logic checks of the specification
