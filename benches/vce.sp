@@ -27,8 +27,8 @@ write vce_run.raw
 * The full-extinction burst (0 to 2 iavg) starts from the operating point with
 * EN high and the input at its mean, where the offset loop has settled, and is
 * gated on with the pattern's 25 ps edge. The step is 1 ps, as in the eye
-* bench: with 2 ps and 2.5 ps, the run stopped on a 3e-24 s step at a corner
-* of the pattern at some corners (Design failures, section 3.5).
+* bench: with 2 ps and 2.5 ps, the run stopped at a corner of the pattern at
+* some corners, on a step of a few 1e-24 s (Design failures, section 3.5).
 let supply = v(vcc)[0]
 alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vgate[pwl] = [ 0 0 25e-12 1 ]
