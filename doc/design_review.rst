@@ -126,9 +126,9 @@ A second reading of the plan found two more cases. Both held for the plan.
 3. Review of the first channel
 ==============================
 
-The first channel was reviewed on its schematic netlists (the commit that
-first met every row) and run at the crossed corners (Crossed corners,
-section 1). Each finding below was measured there. Figures after the fix are
+The findings below were measured on the schematic netlists of the first
+channel (the commit that first met every row) and at the crossed corners
+(Crossed corners, section 1). Figures after the fix are
 from ``signoff run signoff/channel.toml``, with tia_pair as its extracted
 layout and the other blocks as schematics, unless a scratch run is named.
 

@@ -149,10 +149,10 @@ Each configuration carries one planted fault: the offset loop's clamp
 resistor ten times too short, caught by startup_final, and the replica
 capacitor strapped to the signal input, caught by LVS.
 
-A whole `.ci/run` on a clean clone took 24 min 56 s of wall time on the
-8-core machine that made the figures of section 1, in the run that gave the
-V_CE rows, while crossed-corner runs (Crossed corners, section 5) shared the
-machine. It is a benchmark only; no test is timed.
+A whole `.ci/run` on a clean clone took 13 min 40 s of wall time on the
+8-core machine that made the figures of section 1, with nothing else running
+(the last run before this text, which gave the same figures). It is a
+benchmark only; no test is timed.
 
 The channel has no clocked logic. EN is a static level that the bias block
 buffers with sg13_hv inverters, so the logic checks of the specification
