@@ -82,8 +82,7 @@ N 480 -20 480 20 {lab=vbp}
 N 480 20 400 20 {lab=vbp}
 N 600 -90 600 -30 {lab=kp}
 N 600 30 600 80 {lab=k}
-N 600 -120 690 -120 {lab=vccs}
-N 690 -120 690 -500 {lab=vccs}
+N 600 -120 600 -150 {lab=vccs}
 C {lab_wire.sym} 520 -120 0 0 {name=l6 lab=bpf}
 C {lab_wire.sym} 600 -60 0 0 {name=l7 lab=kp}
 T {RBP/CBP: 89 k and 1.35 pF keep the mirror noise out of Q1
@@ -170,8 +169,7 @@ N 1340 -390 1340 -500 {lab=vccs}
 N 1620 -330 1620 -500 {lab=vccs}
 N -760 -500 480 -500 {lab=vccs}
 N 480 -500 600 -500 {lab=vccs}
-N 600 -500 690 -500 {lab=vccs}
-N 690 -500 1120 -500 {lab=vccs}
+N 600 -500 1120 -500 {lab=vccs}
 N 1120 -500 1340 -500 {lab=vccs}
 N 1340 -500 1620 -500 {lab=vccs}
 N -80 230 -80 400 {lab=vee}
