@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NEIGHBOURS := $(patsubst %,build/netlist/plain/%.spice,$(filter-out tia_pair,$(CELLS)))
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
-.PHONY: all deps netlist layout plot patterns test eye sweep crossed signoff check clean
+.PHONY: all deps netlist schematics layout plot patterns test eye sweep crossed signoff check clean
 
 all: netlist layout
 
@@ -33,6 +33,17 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 build/netlist/plain/%.spice: build/netlist/%.spice
 	@mkdir -p build/netlist/plain
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+# the committed picture of the TIA half. xschem writes SVG without a display, and
+# ImageMagick's own SVG reader gives up ("nested too deeply") past a few hundred classed
+# shapes, so the junction dots get a plain fill. The kit's unevaluated R= expressions
+# run across the sheet and are dropped.
+schematics:
+	@mkdir -p build/doc
+	cd xschem && xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	    --command 'xschem print svg $(CURDIR)/build/doc/tia.svg 2000 760 -900 -800 2400 440' tia.sch
+	sed -e 's/<circle class="l1"/<circle fill="#0055ee"/' -e '/>R=expr_eng(/d' build/doc/tia.svg | \
+	    magick -font DejaVu-Sans svg:- -colors 32 doc/tia_schematic.png
 
 # ---------------------------------------------------------------- layout
 layout: build/gds/tia_pair.gds
