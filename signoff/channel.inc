@@ -66,3 +66,10 @@ post = "python3 -m easylight.vce --name vce_noiref_v $SIGNOFF_DIR/listing.txt $S
 [[bench]]
 name = "power"
 deck = "benches/power.sp"
+
+# The model bench runs the blocks and the channel on transistors, fits the
+# real-number model to them and runs its records in Icarus.
+[[bench]]
+name    = "model"
+command = "python3 -m easylight.model_bench"
+cell    = ["tia_pair", "postamp", "driver", "offset_loop", "bias"]

@@ -1,0 +1,239 @@
+# =============================================================================
+# model_bench.py   block runs, fit and records of the channel model
+# =============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from easylight import ExtractionError, read_wrdata
+from easylight import eye as eye_extractor
+from easylight import model
+from easylight import noise as noise_extractor
+
+ROOT     = Path(__file__).resolve().parent.parent
+DECKS    = ROOT / "benches" / "model"
+SOURCES  = [ROOT / "model" / "tia_model.sv", ROOT / "model" / "record_tb.sv"]
+
+I_MEAN   = 200e-6     # A, mean of the PRBS31 record and of the block runs
+SAMPLES  = 40         # mismatch samples of the offset deck, seeds 1 to 40
+MISMATCH = ("mos_", "res_", "cap_", "hbt_")
+FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    """A run of the bench that failed."""
+
+
+# ---------------------------------------------------------------- ngspice
+
+def compose(deck, header, netlist, params):
+    """A run deck: the deck's title, the corner, the cells, then its body
+    with project paths made absolute."""
+    lines = Path(deck).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {ROOT / match.group(1)}"
+        body.append(line)
+    extra = [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join([lines[0], f".include {header}", *extra, f".include {netlist}", *body]) + "\n"
+
+
+def ngspice(name, deck_text, folder):
+    """Run a deck in folder and return the figures that it echoes."""
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    failed = [line for line in text.splitlines()
+              if re.match(r"^\s*(Error|.*simulation\(s\) aborted)", line, re.IGNORECASE)]
+    if result.returncode != 0 or failed or not text:
+        reason = failed[0].strip() if failed else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice run {name} failed: {reason} (log {log})")
+
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def need(figures, names, run):
+    missing = [name for name in names if not np.isfinite(figures.get(name, np.nan))]
+    if missing:
+        raise BenchError(f"ngspice run {run} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch sections and a seed."""
+    lines = []
+    for line in Path(header).read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0].lower() == ".lib" and parts[2].startswith(MISMATCH):
+            line = f"{parts[0]} {parts[1]} {parts[2]}_mismatch"
+        line = re.sub(r"\bseed=\d+", f"seed={seed}", line)
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if "_mismatch" not in text or f"seed={seed}" not in text:
+        raise BenchError(f"{header}: no .lib section or seed option to switch to mismatch")
+    return text
+
+
+# ---------------------------------------------------------------- Icarus
+
+def icarus(name, folder, parameters):
+    """Compile and run the record testbench; returns the noisy and the quiet
+    output files."""
+    binary = folder / f"{name}.vvp"
+    out, quiet = folder / f"{name}.txt", folder / f"{name}_quiet.txt"
+    flags = [f"-Precord_tb.{key}={value}" for key, value in parameters.items()]
+    compiled = subprocess.run(["iverilog", "-g2012", *flags, "-o", str(binary),
+                               *map(str, SOURCES)], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog {name}: {compiled.stderr.strip()}")
+    log = folder / f"{name}.vvp.log"
+    with log.open("w") as stream:
+        result = subprocess.run(["vvp", "-n", str(binary), f"+out={out}", f"+quiet={quiet}"],
+                                cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or "Error" in log.read_text():
+        raise BenchError(f"vvp {name} failed (log {log})")
+    return out, quiet
+
+
+def real(value):
+    return f"{value:.9e}"
+
+
+# ---------------------------------------------------------------- bench
+
+def run(folder, header, netlist, figures):
+    """Fill figures as the runs complete, so a failure still shows the earlier ones."""
+    params = {"iavg": real(I_MEAN)}
+
+    def deck(name, extra=None, header_text=None, run_name=None):
+        use_header = header
+        if header_text is not None:
+            use_header = folder / f"{run_name}.header.spice"
+            use_header.write_text(header_text)
+        return ngspice(run_name or name,
+                       compose(DECKS / f"{name}.sp", use_header, netlist, {**params, **(extra or {})}),
+                       folder)
+
+    # whole channel: levels and the transistors' transfer
+    levels = deck("channel")
+    xs, xr, pp, pn, vsink, vsink_1m = need(
+        levels, ["xs_v", "xr_v", "pp_v", "pn_v", "vsink_v", "vsink_1m_v"], "channel")
+    f_channel, h_channel = model.load_response(folder / "channel_ac.txt")
+    bw_transistors = model.bandwidth(f_channel, np.abs(h_channel))
+    f_low = low_cutoff(f_channel, np.abs(h_channel))
+
+    # blocks, each with its next stage as load
+    deck("tia", {"vsink_v": real(vsink)})
+    deck("postamp", {"xs_v": real(xs), "xr_v": real(xr)})
+    deck("driver", {"pp_v": real(pp), "pn_v": real(pn)})
+    f, h = model.product([model.load_response(folder / f"{block}_ac.txt")
+                          for block in ("tia", "postamp", "driver")])
+    poles = model.fit_pole_pair(f, h)
+
+    # limiting from the DC transfer over 0 to 2 mA, sink held at 1 mA
+    deck("transfer", {"vsink_1m_v": real(vsink_1m)})
+    names, data = read_wrdata(folder / "transfer.txt")
+    _, v_high, v_low = model.fit_limits(data[:, 0], data[:, 1], poles.zt)
+
+    # noise at the corner, integrated as the noise row does
+    deck_noise = compose(ROOT / "benches" / "noise.sp", header, netlist, params)
+    ngspice("noise", deck_noise, folder)
+    noise_rms = noise_extractor.rms_file(folder / "noise.txt")
+
+    # offset: the offset deck on the seeded mismatch samples
+    offsets = []
+    for seed in range(1, SAMPLES + 1):
+        sample_header = folder / f"offset_{seed}.header.spice"
+        sample_header.write_text(mismatch_header(header, seed))
+        result = ngspice(f"offset_{seed}", compose(ROOT / "benches" / "offset.sp",
+                                                    sample_header, netlist, params), folder)
+        offsets.append(need(result, ["offset_ua"], f"offset_{seed}")[0] * 1e-6)
+    offset = model.offset_bound(offsets)
+
+    figures.update({
+        "bw_transistors_ghz": bw_transistors / 1e9,
+        "zt_dbohm":           20 * np.log10(poles.zt),
+        "f_natural_ghz":      poles.f_natural / 1e9,
+        "damping":            poles.damping,
+        "fit_error_db":       poles.rms_error_db,
+        "f_low_khz":          f_low / 1e3,
+        "v_high_mv":          v_high * 1e3,
+        "v_low_mv":           v_low * 1e3,
+        "noise_ua":           noise_rms * 1e6,
+        "offset_ua":          offset * 1e6,
+    })
+    fitted = {
+        "ZT_OHM": poles.zt, "F_NATURAL_HZ": poles.f_natural, "DAMPING": poles.damping,
+        "F_LOW_HZ": f_low, "OFFSET_A": offset, "V_HIGH": v_high, "V_LOW": v_low,
+    }
+
+    # model bandwidth from a small step, noise off
+    _, quiet = icarus("step", folder, {**{k: real(v) for k, v in fitted.items()},
+                                       "RECORD": 0, "WRITE_EVERY": 1, "I_MEAN_A": real(I_MEAN)})
+    _, step = read_wrdata(quiet)
+    bw_model = model.step_bandwidth(step[:, 0], step[:, 1])
+    figures["bw_model_ghz"] = bw_model / 1e9
+    figures["bw_error_pct"] = abs(bw_model - bw_transistors) / bw_transistors * 100
+
+    # PRBS31 record, 2^16 bits, 50 uApp about 200 uA, with noise
+    noisy, quiet = icarus("prbs31", folder, {**{k: real(v) for k, v in fitted.items()},
+                                             "RECORD": 1, "NOISE_RMS_A": real(noise_rms),
+                                             "I_MEAN_A": real(I_MEAN), "I_PP_A": real(50e-6)})
+    record = eye_extractor.measure_file(noisy, pattern="prbs31")
+    figures["prbs31_eye_mv"] = record.height * 1e3
+    figures["prbs31_tj_ps"] = record.jitter * 1e12
+    figures["prbs31_dj_ps"] = eye_extractor.measure_file(quiet, pattern="prbs31").jitter * 1e12
+
+
+
+def low_cutoff(frequency, magnitude):
+    """Low -3 dB corner below the reference, where the offset loop sets it."""
+    return model.bandwidth(1.0 / frequency[::-1], magnitude[::-1],
+                           f_reference=1.0 / model.F_REFERENCE) ** -1
+
+
+# ---------------------------------------------------------------- command line
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"model: environment variable {missing} is not set", file=sys.stderr)
+        return 1
+
+    figures, failure = {}, None
+    try:
+        run(folder, header, netlist, figures)
+    except (BenchError, ExtractionError) as error:
+        failure = error
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    if failure is not None:
+        print(f"model: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
