@@ -10,8 +10,11 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NEIGHBOURS := $(patsubst %,build/netlist/plain/%.spice,$(filter-out tia_pair,$(CELLS)))
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
+SOURCE     := signoff sim, extracted tia_pair, schematics for the other blocks
+CURVES     := build/curves
+CORNERS    := tt ss_hot ss_cold ff_cold hbt_slow_hot
 
-.PHONY: all deps netlist layout plot patterns test eye sweep crossed signoff check clean
+.PHONY: all deps netlist layout plot patterns test eye plots sweep crossed signoff check clean
 
 all: netlist layout
 
@@ -58,7 +61,16 @@ test: deps
 
 eye: deps netlist
 	signoff sim signoff/channel.toml eye --corner tt
-	$(PYTHON) scripts/plot_eye.py build/signoff/channel.sim.eye/spec/eye doc/eye_tt.png
+	$(PYTHON) scripts/plot_eye.py --title "$(SOURCE)" build/signoff/channel.sim.eye/spec/eye \
+	    doc/eye_tt.png
+
+# Every bench and corner gets its own folder, because signoff sim empties its output first.
+plots: deps netlist layout
+	for bench in ac noise eye; do for corner in $(CORNERS); do \
+	    signoff sim signoff/channel.toml $$bench --corner $$corner -j 2 \
+	        --out $(CURVES)/$$bench.$$corner || exit 1; \
+	done; done
+	$(PYTHON) scripts/plot_curves.py --title "$(SOURCE)" $(CURVES) doc
 
 sweep: deps netlist
 	$(PYTHON) scripts/sweep.py

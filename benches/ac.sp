@@ -33,5 +33,10 @@ echo "bw_ghz = $&bw_ghz"
 echo "f_low_khz = $&f_low_khz"
 echo "peak_db = $&peak_db"
 echo "dip_db = $&dip_db"
+
+* magnitude for the datasheet curves
+set wr_singlescale
+set wr_vecnames
+wrdata zt.txt zt
 .endc
 .end

@@ -25,6 +25,7 @@ BITS       = 127
 DPI        = 90
 ROW_WIDTH  = 800      # px
 ROW_HEIGHT = 300      # px
+TITLE      = 30       # px
 
 
 # ---------------------------------------------------------------- inputs
@@ -95,6 +96,7 @@ def main(argv=None):
     parser.add_argument("--ui", type=float, default=100e-12, help="unit interval, s")
     parser.add_argument("--start", type=float, default=12.7e-9, help="window start, s")
     parser.add_argument("--stop", type=float, default=25.4e-9, help="window stop, s")
+    parser.add_argument("--title", help="title line above the panels")
     options = parser.parse_args(argv)
 
     if not options.rundir.is_dir():
@@ -116,10 +118,13 @@ def main(argv=None):
         print(f"plot_eye: {error}", file=sys.stderr)
         return 1
 
+    height = ROW_HEIGHT * len(waveforms) + (TITLE if options.title else 0)
     figure, panels = plt.subplots(len(waveforms), 1, squeeze=False,
-                                  figsize=(ROW_WIDTH / DPI, ROW_HEIGHT / DPI * len(waveforms)))
+                                  figsize=(ROW_WIDTH / DPI, height / DPI))
     for axes, (name, time, volts) in zip(panels[:, 0], waveforms):
         draw(axes, name, time, volts, options)
+    if options.title:
+        figure.suptitle(options.title, fontsize=10)
     figure.tight_layout()
     options.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(options.out, dpi=DPI)

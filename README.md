@@ -129,6 +129,7 @@ The other targets are listed below.
 |---|---|
 | `make layout` | draws build/gds/tia_pair.gds from layout/tia_pair.py |
 | `make plot` | rewrites doc/tia_pair_layout.png from the drawn pair |
+| `make plots` | runs the ac, noise and eye benches at the five corners and draws the datasheet curves doc/zt_corners.png, doc/noise_density.png, doc/eye_worst.png and doc/eye_tt.png |
 | `make crossed STAGE=name` | runs every bench once at the seven crossed corners and writes doc/crossed/name.csv; `CROSSED_FLAGS=--schematic` runs the pair from its schematic, and `--bench NAME` in it runs one bench |
 | `make sweep` | repeats the sizing sweep of Q1 and Rf (Sizing of the input stage, section 1) |
 | `make patterns` | rewrites the generated PRBS7 pattern files in `benches/` |
@@ -171,10 +172,10 @@ The repository is laid out as follows.
 | netlist/channel.sp | the channel above the leaf cells (channel_open, channel) |
 | benches/ | ngspice decks, one a bench, and the generated PRBS7 patterns |
 | easylight/ | eye, noise and V_CE extractors, PRBS generator |
-| scripts/ | sizing sweep, eye plot, crossed-corner runs |
+| scripts/ | sizing sweep, eye plot, datasheet curves, crossed-corner runs |
 | signoff/ | configurations, the locked limits, the pending list |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | sizing, design review, crossed corners, failures, layout picture |
+| doc/ | sizing, design review, crossed corners, failures, layout picture, datasheet curves |
 
 The machine needs ngspice, xschem, KLayout, Magic, netgen, signoff, GNU make,
 Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs pytest,
