@@ -144,6 +144,18 @@ def fit_pole_pair(frequency, response, f_reference=F_REFERENCE, drop_db=FIT_DROP
 
 # ---------------------------------------------------------------- limiting
 
+def rising_part(current, volts):
+    """The samples from the last minimum of the input current onwards, which
+    must rise throughout."""
+    current = np.asarray(current, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    start = current.size - 1 - int(np.argmin(current[::-1]))
+    current, volts = current[start:], volts[start:]
+    if current.size < 8 or np.any(np.diff(current) <= 0):
+        raise ExtractionError("the input current does not rise steadily after its minimum")
+    return current, volts
+
+
 def fit_limits(current, volts, zt):
     """Output limits of a tanh limiter from a DC transfer.
 
@@ -169,6 +181,39 @@ def fit_limits(current, volts, zt):
         costs = [np.sum((c * np.tanh(zt * np.abs(x) / c) - v) ** 2) for c in candidates]
         limits.append(float(candidates[int(np.argmin(costs))]))
     return centre, limits[0], limits[1]
+
+
+@dataclass
+class InputRange:
+    centre: float       # A, input where the output crosses 0 V
+    positive: float     # A, net input current the stage holds above the centre
+    negative: float     # A, and below it
+    node_high: float    # V, input node rise at the top of the sweep
+    node_low: float     # V, input node fall at the bottom of the sweep
+
+
+def input_range(current, volts, node, hold=10e-3):
+    """Range of the input stage from a transfer that also records the input
+    node: the stage holds the node within `hold` of its level at the centre,
+    and lets it go beyond the range."""
+    current = np.asarray(current, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    node = np.asarray(node, dtype=float)
+    if not (current.shape == volts.shape == node.shape):
+        raise ExtractionError("transfer columns differ in length")
+    if not (volts.min() < 0 < volts.max()):
+        raise ExtractionError("transfer does not cross 0 V")
+    k = int(np.argmin(np.abs(volts)))
+    centre, level = current[k], node[k]
+    moved = np.abs(node - level) > hold
+    below, above = moved[:k], moved[k:]
+    if not below.any() or not above.any():
+        raise ExtractionError("the input node stays put over the sweep, so the range is not found")
+    low = current[:k][below].max()
+    high = current[k:][above].min()
+    return InputRange(centre=float(centre), positive=float(high - centre),
+                      negative=float(centre - low), node_high=float(node[-1] - level),
+                      node_low=float(level - node[0]))
 
 
 # ---------------------------------------------------------------- offset

@@ -134,24 +134,22 @@ def run(folder, header, netlist, figures):
 
     # whole channel: levels and the transistors' transfer
     levels = deck("channel")
-    xs, xr, pp, pn, vsink, vsink_1m = need(
-        levels, ["xs_v", "xr_v", "pp_v", "pn_v", "vsink_v", "vsink_1m_v"], "channel")
+    vsink, = need(levels, ["vsink_v"], "channel")
     f_channel, h_channel = model.load_response(folder / "channel_ac.txt")
     bw_transistors = model.bandwidth(f_channel, np.abs(h_channel))
     f_low = low_cutoff(f_channel, np.abs(h_channel))
 
     # blocks, each with its next stage as load
-    deck("tia", {"vsink_v": real(vsink)})
-    deck("postamp", {"xs_v": real(xs), "xr_v": real(xr)})
-    deck("driver", {"pp_v": real(pp), "pn_v": real(pn)})
+    deck("blocks", {"vsink_v": real(vsink)})
     f, h = model.product([model.load_response(folder / f"{block}_ac.txt")
                           for block in ("tia", "postamp", "driver")])
     poles = model.fit_pole_pair(f, h)
 
-    # limiting from the DC transfer over 0 to 2 mA, sink held at 1 mA
-    deck("transfer", {"vsink_1m_v": real(vsink_1m)})
-    names, data = read_wrdata(folder / "transfer.txt")
-    _, v_high, v_low = model.fit_limits(data[:, 0], data[:, 1], poles.zt)
+    # limiting from the transfer over 0 to 2 mA about the 1 mA point
+    deck("transfer")
+    _, data = read_wrdata(folder / "transfer.txt")
+    current, volts = model.rising_part(data[:, 1], data[:, 2])
+    _, v_high, v_low = model.fit_limits(current, volts, poles.zt)
 
     # noise at the corner, integrated as the noise row does
     deck_noise = compose(ROOT / "benches" / "noise.sp", header, netlist, params)

@@ -33,6 +33,15 @@ module record_tb;
     parameter real OFFSET_A      = 0.0;
     parameter real V_HIGH        = 0.30;
     parameter real V_LOW         = 0.30;
+    parameter real I_POS_A       = 0.8e-3;
+    parameter real I_NEG_A       = 0.4e-3;
+    parameter real V_IN_HIGH     = 0.09;
+    parameter real V_IN_LOW      = 0.60;
+    parameter real C_IN_F        = 0.5e-12;
+    parameter real DROOP_RATE    = 0.0;
+    parameter real DROOP_TAU_S   = 50.0e-9;
+    parameter real MEMORY_A      = 0.0;
+    parameter real MEMORY_TAU_S  = 1.0e-9;
     parameter real NOISE_RMS_A   = 0.0;
     parameter integer SEED       = 1;
 
@@ -51,6 +60,9 @@ module record_tb;
     tia_model #(
         .ZT_OHM(ZT_OHM), .F_NATURAL_HZ(F_NATURAL_HZ), .DAMPING(DAMPING),
         .F_LOW_HZ(F_LOW_HZ), .OFFSET_A(OFFSET_A), .V_HIGH(V_HIGH), .V_LOW(V_LOW),
+        .I_POS_A(I_POS_A), .I_NEG_A(I_NEG_A), .V_IN_HIGH(V_IN_HIGH), .V_IN_LOW(V_IN_LOW),
+        .C_IN_F(C_IN_F), .DROOP_RATE(DROOP_RATE), .DROOP_TAU_S(DROOP_TAU_S),
+        .MEMORY_A(MEMORY_A), .MEMORY_TAU_S(MEMORY_TAU_S),
         .NOISE_RMS_A(NOISE_RMS_A), .STEP_S(DT_S), .I_START_A(I_MEAN_A), .SEED(SEED)
     ) channel (.clock(clock), .photocurrent(photocurrent), .v_out(v_out));
 
@@ -58,6 +70,9 @@ module record_tb;
     tia_model #(
         .ZT_OHM(ZT_OHM), .F_NATURAL_HZ(F_NATURAL_HZ), .DAMPING(DAMPING),
         .F_LOW_HZ(F_LOW_HZ), .OFFSET_A(OFFSET_A), .V_HIGH(V_HIGH), .V_LOW(V_LOW),
+        .I_POS_A(I_POS_A), .I_NEG_A(I_NEG_A), .V_IN_HIGH(V_IN_HIGH), .V_IN_LOW(V_IN_LOW),
+        .C_IN_F(C_IN_F), .DROOP_RATE(DROOP_RATE), .DROOP_TAU_S(DROOP_TAU_S),
+        .MEMORY_A(MEMORY_A), .MEMORY_TAU_S(MEMORY_TAU_S),
         .NOISE_RMS_A(0.0), .STEP_S(DT_S), .I_START_A(I_MEAN_A), .SEED(SEED)
     ) quiet (.clock(clock), .photocurrent(photocurrent), .v_out(v_quiet));
 
@@ -90,6 +105,10 @@ module record_tb;
         k    = int'($floor(t / UI_S));
         into = t - k * UI_S;
         if (k > LAST - 1) k = LAST - 1;
+
+        // from the mean, where the loop has settled, to the first bit
+        if (k == 0 && into < EDGE_S)
+            return I_MEAN_A + (level[0] - I_MEAN_A) * into / EDGE_S;
         if (into < EDGE_S / 2 && k > 0)
             return level[k - 1] + (level[k] - level[k - 1]) * (into + EDGE_S / 2) / EDGE_S;
         if (into > UI_S - EDGE_S / 2)

@@ -73,3 +73,12 @@ deck = "benches/power.sp"
 name    = "model"
 command = "python3 -m easylight.model_bench"
 cell    = ["tia_pair", "postamp", "driver", "offset_loop", "bias"]
+
+[[bench]]
+name = "levels"
+deck = "benches/levels.sp"
+
+# printed for the datasheet; no row judges it
+[[bench]]
+name = "bondwire"
+deck = "benches/bondwire.sp"

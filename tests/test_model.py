@@ -204,3 +204,41 @@ def test_compose_puts_corner_and_cells_after_the_title(tmp_path):
     assert lines[0] == "* title"
     assert lines[1:4] == [".include /run/header.spice", ".param iavg=2e-4", ".include /run/cells.spice"]
     assert lines[4].endswith("/netlist/channel.sp") and lines[4].split()[1].startswith("/")
+
+
+# ---------------------------------------------------------------- input range
+
+def synthetic_transfer(positive, negative):
+    current = np.linspace(0, 2e-3, 2001)
+    net = current - 1e-3
+    volts = 0.2 * np.tanh(2000 * net / 0.2)
+    node = 0.8 + np.where(net > positive, 0.5 * (net - positive) / 1e-3, 0.0) \
+               - np.where(net < -negative, 0.9 * (-negative - net) / 1e-3, 0.0)
+    return current, volts, node
+
+
+@pytest.mark.parametrize("positive, negative", [(0.7e-3, 0.4e-3), (0.4e-3, 0.7e-3)])
+def test_input_range_of_a_known_stage(positive, negative):
+    found = model.input_range(*synthetic_transfer(positive, negative))
+    assert found.centre == pytest.approx(1e-3, rel=1e-3, abs=0)
+    assert found.positive == pytest.approx(positive + 0.02e-3, rel=2e-2, abs=0)
+    assert found.negative == pytest.approx(negative + 0.011e-3, rel=2e-2, abs=0)
+    assert found.node_high == pytest.approx(0.5 * (1e-3 - positive) / 1e-3, rel=1e-3, abs=0)
+    assert found.node_low == pytest.approx(0.9 * (1e-3 - negative) / 1e-3, rel=1e-3, abs=0)
+
+
+def test_input_range_needs_the_node_to_move():
+    current, volts, _ = synthetic_transfer(0.7e-3, 0.4e-3)
+    with pytest.raises(ExtractionError):
+        model.input_range(current, volts, np.full(current.size, 0.8))
+
+
+def test_rising_part_starts_at_the_last_minimum():
+    current = np.r_[1.0, 0.5, 0.0, 0.0, np.linspace(0.1, 2.0, 20)]
+    found, volts = model.rising_part(current, np.arange(current.size, dtype=float))
+    assert found[0] == 0.0 and volts[0] == 3.0 and found.size == 21
+
+
+def test_rising_part_refuses_a_falling_end():
+    with pytest.raises(ExtractionError):
+        model.rising_part(np.r_[0.0, np.linspace(0.1, 2.0, 20), 1.0], np.zeros(22))

@@ -1,19 +1,26 @@
-* transfer.sp - model bench: DC transfer over the full input range, loop open
+* transfer.sp - model bench: transfer over the full input range, 0 to 2 mA
 * ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
 
-ipd     vcc  pda  dc 1m
+* The run starts from the operating point at the 1 mA mean with the offset
+* loop closed, falls to 0 and then rises to 2 mA in 200 ns. The loop, with
+* its corner below 100 kHz, moves the sink by less than 0.1 uA in that time,
+* so the rise traces the DC transfer about the 1 mA point. A DC sweep with
+* the loop held open lost its operating point at tt and ff_cold.
+ipd     vcc  pdi  pwl(0 1m 20n 0 25n 0 225n 2m)
+vmeas   pdi  pda  0
 ven     enx  0    {vdd}
-vsink   vsi  0    {vsink_1m_v}
-xdut    in outp outn iref en vcc 0 e e er er vso vsi ref ref channel_open
+xdut    in outp outn iref en vcc 0 channel
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc ipd 0 2m 10u
+tran 0.2n 225n 25n 0.2n
+let iin  = i(vmeas)
 let vout = v(outp)-v(outn)
-wrdata transfer.txt vout
+let vin  = v(in)
+wrdata transfer.txt iin vout vin
 .endc
 .end
