@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NEIGHBOURS := $(patsubst %,build/netlist/plain/%.spice,$(filter-out tia_pair,$(CELLS)))
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
-.PHONY: all deps netlist layout plot patterns test eye sweep crossed signoff check clean
+.PHONY: all deps netlist layout plot patterns test eye overload sweep crossed signoff check clean
 
 all: netlist layout
 
@@ -51,6 +51,7 @@ plot: build/gds/tia_pair.gds
 patterns:
 	$(PYTHON) -m easylight.prbs pwl --pattern prbs7 --bits 264 --ui 100e-12 --edge 25e-12 \
 	    --out benches/prbs7.inc
+	$(PYTHON) -m easylight.prbs overload --out benches/overload_record.inc
 
 # ---------------------------------------------------------------- checks
 test: deps
@@ -59,6 +60,10 @@ test: deps
 eye: deps netlist
 	signoff sim signoff/channel.toml eye --corner tt
 	$(PYTHON) scripts/plot_eye.py build/signoff/channel.sim.eye/spec/eye doc/eye_tt.png
+
+# the overload record at tt on the extracted pair; no row of the specification reads it
+overload: deps netlist layout
+	signoff sim signoff/channel.toml overload --corner tt -j 2
 
 sweep: deps netlist
 	$(PYTHON) scripts/sweep.py

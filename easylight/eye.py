@@ -14,6 +14,7 @@ from easylight.prbs import PERIOD, RECORD_BITS, TAPS, prbs_bits
 PHASE_STEPS  = 100     # coarse sampling phases per UI
 REFINE_STEPS = 50      # fine phases on each side of the best coarse one
 SLACK        = 1e-6    # relative tolerance on whole pattern lengths
+TIE          = 1e-9    # V, eye heights closer than this are equal
 
 
 @dataclass
@@ -23,6 +24,7 @@ class Eye:
     latency: float     # s, modulo the pattern length
     crossing: float    # s, circular mean crossing phase within the UI
     crossings: int     # 0 V crossings in the window
+    phase: float       # s, best sampling offset from the bit centres
 
 
 # ---------------------------------------------------------------- input
@@ -46,7 +48,7 @@ def _check_time(time, source):
         raise ExtractionError(f"{source}: time does not increase at data row {row}")
 
 
-def _window(time, volts, start, stop):
+def window(time, volts, start, stop):
     """Samples inside [start, stop], with interpolated end points."""
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
@@ -120,6 +122,35 @@ def eye_heights(time, volts, centres, ones, phases, start, stop):
     return result
 
 
+def best_phase(time, volts, centres, ones, ui, start, stop):
+    """Phase offset from the bit centres with the largest eye height, and that height.
+
+    A coarse scan over one UI is refined around its best phase. Where
+    phases tie, as on the flat top of an NRZ eye or a closed eye that one
+    bit holds at a constant level, the middle of the tied run is taken.
+    """
+    step = ui / PHASE_STEPS
+    coarse = -ui / 2 + step * np.arange(PHASE_STEPS)
+    coarse_heights = eye_heights(time, volts, centres, ones, coarse, start, stop)
+    best = coarse[_middle_of_best(coarse_heights)]
+
+    fine = best + step / REFINE_STEPS * np.arange(-REFINE_STEPS, REFINE_STEPS + 1)
+    fine = np.clip(fine, -ui / 2, ui / 2)
+    fine_heights = eye_heights(time, volts, centres, ones, fine, start, stop)
+    if fine_heights.max() > coarse_heights.max() + TIE:
+        best = fine[_middle_of_best(fine_heights)]
+    return float(best), float(max(coarse_heights.max(), fine_heights.max()))
+
+
+def _middle_of_best(heights):
+    """Index in the middle of the longest run of tied best heights."""
+    tied = (heights >= heights.max() - TIE).astype(int)
+    steps = np.diff(np.concatenate(([0], tied, [0])))
+    starts, stops = np.nonzero(steps == 1)[0], np.nonzero(steps == -1)[0]
+    longest = int(np.argmax(stops - starts))
+    return int((starts[longest] + stops[longest] - 1) // 2)
+
+
 def measure(time, volts, ui=100e-12, start=None, stop=None, pattern="prbs7", bits=None):
     """Eye height and deterministic jitter of a PRBS waveform.
 
@@ -151,7 +182,7 @@ def measure(time, volts, ui=100e-12, start=None, stop=None, pattern="prbs7", bit
         raise ExtractionError(
             f"window holds {max(span, 0) * 1e9:.4g} ns of data, less than one "
             f"pattern length of {count} bits ({count * ui * 1e9:.4g} ns)")
-    t_window, v_window = _window(time, volts, start, stop)
+    t_window, v_window = window(time, volts, start, stop)
 
     # mean crossing
     crossings = zero_crossings(t_window, v_window)
@@ -174,7 +205,7 @@ def measure(time, volts, ui=100e-12, start=None, stop=None, pattern="prbs7", bit
     if count % PERIOD[pattern] != 0:
         start = max(start, latency)
         stop = min(stop, latency + count * ui)
-        t_window, v_window = _window(time, volts, start, stop)
+        t_window, v_window = window(time, volts, start, stop)
         crossings = zero_crossings(t_window, v_window)
         if crossings.size == 0:
             raise ExtractionError("the output never crosses 0 V within the record")
@@ -188,17 +219,10 @@ def measure(time, volts, ui=100e-12, start=None, stop=None, pattern="prbs7", bit
     bit_centres = first_centre + k * ui
     ones = reference[(first_index + k) % count].astype(bool)
 
-    step = ui / PHASE_STEPS
-    coarse = -ui / 2 + step * np.arange(PHASE_STEPS)
-    coarse_heights = eye_heights(time, volts, bit_centres, ones, coarse, start, stop)
-    best = coarse[int(np.argmax(coarse_heights))]
-    fine = best + step / REFINE_STEPS * np.arange(-REFINE_STEPS, REFINE_STEPS + 1)
-    fine = np.clip(fine, -ui / 2, ui / 2)
-    fine_heights = eye_heights(time, volts, bit_centres, ones, fine, start, stop)
-    height = float(max(coarse_heights.max(), fine_heights.max()))
+    phase, height = best_phase(time, volts, bit_centres, ones, ui, start, stop)
 
     return Eye(height=height, jitter=jitter, latency=float(latency),
-               crossing=float(crossing), crossings=int(crossings.size))
+               crossing=float(crossing), crossings=int(crossings.size), phase=phase)
 
 
 def eye_height(time, volts, **options):

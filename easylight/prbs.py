@@ -58,6 +58,11 @@ def prbs_bits(pattern, count):
 
 def pwl_points(bits, ui, edge, delay=0.0, low=LOW_LEVEL, high=HIGH_LEVEL):
     """Corner points of an NRZ waveform, edges centred on bit boundaries."""
+    return level_points(np.where(np.asarray(bits) > 0, high, low), ui, edge, delay)
+
+
+def level_points(levels, ui, edge, delay=0.0):
+    """Corner points of a waveform holding one level a bit, edges centred on bit boundaries."""
     if ui <= 0:
         raise ValueError("unit interval must be positive")
     if not 0 < edge < ui:
@@ -65,7 +70,7 @@ def pwl_points(bits, ui, edge, delay=0.0, low=LOW_LEVEL, high=HIGH_LEVEL):
     if delay < 0:
         raise ValueError("delay must not be negative")
 
-    levels = np.where(np.asarray(bits) > 0, high, low)
+    levels = np.asarray(levels, dtype=float)
     if levels.size == 0:
         raise ValueError("no bits to write")
     points = [(0.0, float(levels[0]))]
@@ -113,12 +118,26 @@ def main(argv=None):
     pwl.add_argument("--delay", type=float, default=0.0, help="pattern shift, s")
     pwl.add_argument("--out", required=True, help="include file to write")
 
+    overload = commands.add_parser("overload", help="write the overload record's photocurrent")
+    overload.add_argument("--out", required=True, help="include file to write")
+
     args = parser.parse_args(argv)
+    command = "python3 -m easylight.prbs " + shlex.join(argv)
+
+    # imported here, because the overload module builds on this one
+    if args.command == "overload":
+        from easylight.overload import write_stimulus
+        try:
+            write_stimulus(args.out, command=command)
+        except OSError as error:
+            print(f"prbs: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     count = args.bits if args.bits is not None else RECORD_BITS[args.pattern]
     if count < 1:
         parser.error("--bits must be at least 1")
 
-    command = "python3 -m easylight.prbs " + shlex.join(argv)
     try:
         write_pwl(args.out, args.pattern, count, args.ui, args.edge, args.delay, command)
     except (ValueError, OSError) as error:

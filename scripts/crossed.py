@@ -37,9 +37,14 @@ def crossed_corners():
     return [corner for corner in crossed["corner"] if corner["name"] not in names]
 
 
+# The overload record runs for about 30 minutes a corner and no row reads it,
+# so the crossed runs leave it out.
+SKIPPED = ("model", "overload")
+
+
 def bench_names():
     channel = tomllib.loads((ROOT / CHANNEL).read_text())
-    return [bench["name"] for bench in channel["bench"] if bench["name"] != "model"]
+    return [bench["name"] for bench in channel["bench"] if bench["name"] not in SKIPPED]
 
 
 def describe(corner):

@@ -66,3 +66,9 @@ post = "python3 -m easylight.vce --name vce_noiref_v $SIGNOFF_DIR/listing.txt $S
 [[bench]]
 name = "power"
 deck = "benches/power.sp"
+
+[[bench]]
+name    = "overload"
+deck    = "benches/overload.sp"
+post    = "python3 -m easylight.overload $SIGNOFF_DIR/overload.txt"
+minutes = 90

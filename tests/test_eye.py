@@ -86,6 +86,15 @@ def test_ideal_eye_any_latency(latency_ui):
     assert eye.crossings == 64
 
 
+# The flat top of linear edges spans 75 ps about the bit centre, and the
+# middle of the tied phases is taken, also with late rising edges.
+@pytest.mark.parametrize("rise_delay", [0.0, 8e-12])
+def test_best_phase_is_middle_of_flat_top(rise_delay):
+    time, volts = nrz(PRBS7, 21.3 * UI, 2 * PERIOD, rise_delay=rise_delay)
+    eye = measure(time, volts, ui=UI, start=PERIOD)
+    assert eye.phase == pytest.approx(0.0, abs=0.5e-12)
+
+
 def test_api_returns_floats():
     time, volts = nrz(PRBS7, 3.3 * UI, 2 * PERIOD)
     height = eye_height(time, volts, ui=UI, start=PERIOD)

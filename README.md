@@ -118,7 +118,8 @@ make check
 ```
 
 `make check` netlists every schematic with xschem, draws tia_pair with
-KLayout, runs the pytest cases of the eye, noise and V_CE extractors, runs
+KLayout, runs the pytest cases of the eye, noise, V_CE and overload
+extractors, runs
 `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. CI runs it through `.ci/run`, which installs what it uses
 first.
@@ -131,7 +132,8 @@ The other targets are listed below.
 | `make plot` | rewrites doc/tia_pair_layout.png from the drawn pair |
 | `make crossed STAGE=name` | runs every bench once at the seven crossed corners and writes doc/crossed/name.csv; `CROSSED_FLAGS=--schematic` runs the pair from its schematic, and `--bench NAME` in it runs one bench |
 | `make sweep` | repeats the sizing sweep of Q1 and Rf (Sizing of the input stage, section 1) |
-| `make patterns` | rewrites the generated PRBS7 pattern files in `benches/` |
+| `make overload` | runs the overload record (a 2 mApp burst inside a 50 uApp PRBS7 stream at 1 mA) at tt on the extracted pair and prints its figures (Overload of the transistor-level channel) |
+| `make patterns` | rewrites the generated PRBS7 pattern files and the overload record's stimulus in `benches/` |
 
 ## 3. Sign-off
 
@@ -169,12 +171,12 @@ The repository is laid out as follows.
 | xschem/ | leaf cells: tia (inside tia_pair), tia_pair, postamp, driver, offset_loop, bias |
 | layout/ | the drawing script of tia_pair and the script of its picture |
 | netlist/channel.sp | the channel above the leaf cells (channel_open, channel) |
-| benches/ | ngspice decks, one a bench, and the generated PRBS7 patterns |
-| easylight/ | eye, noise and V_CE extractors, PRBS generator |
+| benches/ | ngspice decks, one a bench, and the generated PRBS7 patterns and overload record |
+| easylight/ | eye, noise, V_CE and overload extractors, PRBS generator, overload record |
 | scripts/ | sizing sweep, eye plot, crossed-corner runs |
 | signoff/ | configurations, the locked limits, the pending list |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | sizing, design review, crossed corners, failures, layout picture |
+| doc/ | sizing, design review, crossed corners, failures, overload, layout picture |
 
 The machine needs ngspice, xschem, KLayout, Magic, netgen, signoff, GNU make,
 Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs pytest,
