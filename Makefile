@@ -14,7 +14,7 @@ SOURCE     := signoff sim, extracted tia_pair, schematics for the other blocks
 CURVES     := build/curves
 CORNERS    := tt ss_hot ss_cold ff_cold hbt_slow_hot
 
-.PHONY: all deps netlist schematics layout plot patterns test eye plots sweep crossed signoff check clean
+.PHONY: all deps netlist schematics layout plot patterns test eye overload plots model sweep crossed signoff check clean
 
 all: netlist layout
 
@@ -65,6 +65,7 @@ plot: build/gds/tia_pair.gds
 patterns:
 	$(PYTHON) -m easylight.prbs pwl --pattern prbs7 --bits 264 --ui 100e-12 --edge 25e-12 \
 	    --out benches/prbs7.inc
+	$(PYTHON) -m easylight.prbs overload --out benches/overload_record.inc
 
 # ---------------------------------------------------------------- checks
 test: deps
@@ -82,6 +83,10 @@ plots: deps netlist layout
 	        --out $(CURVES)/$$bench.$$corner || exit 1; \
 	done; done
 	$(PYTHON) scripts/plot_curves.py --title "$(SOURCE)" $(CURVES) doc
+
+# the overload record at tt on the extracted pair; no row of the specification reads it
+overload: deps netlist layout
+	signoff sim signoff/channel.toml overload --corner tt -j 2
 
 sweep: deps netlist
 	$(PYTHON) scripts/sweep.py

@@ -67,6 +67,12 @@ post = "python3 -m easylight.vce --name vce_noiref_v $SIGNOFF_DIR/listing.txt $S
 name = "power"
 deck = "benches/power.sp"
 
+[[bench]]
+name    = "overload"
+deck    = "benches/overload.sp"
+post    = "python3 -m easylight.overload $SIGNOFF_DIR/overload.txt"
+minutes = 90
+
 # The model bench runs the blocks and the channel on transistors, fits the
 # real-number model to them and runs its records in Icarus.
 [[bench]]
