@@ -88,6 +88,10 @@ plots: deps netlist layout
 overload: deps netlist layout
 	signoff sim signoff/channel.toml overload --corner tt -j 2
 
+# the model bench at tt: block runs, fit, PRBS31 and overload records
+model: deps netlist layout
+	signoff sim signoff/channel.toml model --corner tt -j 2
+
 sweep: deps netlist
 	$(PYTHON) scripts/sweep.py
 

@@ -411,3 +411,37 @@ ss_hot). The drawn x node carries 18.6 fF of wiring, k 14.9 fF and e 8.3 fF
 degrees, 0.52 dB and 7.43 GHz at ss_hot on the extracted pair. The bandwidth
 stretch goal of 8 GHz is missed there, and a CF of 1.9 um still gave only 7.86
 GHz, with 1.2 dB of peaking.
+
+8. Real-number model
+====================
+
+8.1 Pole pair fitted to the flat band
+-------------------------------------
+The first fit of the pole pair read a natural frequency of 50 GHz at tt, and
+the model's bandwidth came out 519 % above the transistors' (model bench, tt).
+Two faults added up. The normalised frequency of the fitted response carried
+a factor 2 pi too many, and the fit weighed every point of a log grid alike,
+so the flat decade below 1 GHz outvoted the peaking and the roll-off. The
+response now uses f over the natural frequency, and the fit runs on a linear
+grid from 100 MHz to the 6 dB point. The known-answer tests of the fit now
+compare with the closed form of the bandwidth of a pole pair, which the
+faulty pair would have failed.
+
+8.2 Blocks with the offset loop held open
+-----------------------------------------
+The post-amplifier and the driver were first run as separate decks driven at
+their DC levels, with the offset loop as a load on the driver. With its loop
+open, the loop's integrator winds to a rail, and the operating point was lost
+at hbt_slow_hot. The DC sweep of the transfer, with the sink drive held by a
+source, lost its operating point at tt and ff_cold the same way. The three
+block transfers are now taken in one run of the channel with the loop's output
+held at its level at the mean, each block loaded by the real next stage, and
+the transfer over 0 to 2 mA is a 200 ns ramp from the settled 1 mA point with
+the loop closed, far too slow for the loop to follow.
+
+8.3 Rounded step of the record testbench
+----------------------------------------
+The step of the record testbench came out 2001 fs for 2000 fs and stretched a
+PRBS31 record by 3.3 ns, because a cast from real to integer in SystemVerilog
+rounds, and 0.5 had been added before it. The step and the step count are now
+taken with $floor.

@@ -144,16 +144,14 @@ def fit_pole_pair(frequency, response, f_reference=F_REFERENCE, drop_db=FIT_DROP
 
 # ---------------------------------------------------------------- limiting
 
-def rising_part(current, volts):
+def rising_part(current, *columns):
     """The samples from the last minimum of the input current onwards, which
-    must rise throughout."""
+    must rise throughout, with the same samples of each other column."""
     current = np.asarray(current, dtype=float)
-    volts = np.asarray(volts, dtype=float)
     start = current.size - 1 - int(np.argmin(current[::-1]))
-    current, volts = current[start:], volts[start:]
-    if current.size < 8 or np.any(np.diff(current) <= 0):
+    if current.size - start < 8 or np.any(np.diff(current[start:]) <= 0):
         raise ExtractionError("the input current does not rise steadily after its minimum")
-    return current, volts
+    return current[start:], [np.asarray(column, dtype=float)[start:] for column in columns]
 
 
 def fit_limits(current, volts, zt):

@@ -13,7 +13,9 @@ import numpy as np
 from easylight import ExtractionError, read_wrdata
 from easylight import eye as eye_extractor
 from easylight import model
+from easylight import prbs
 from easylight import noise as noise_extractor
+from easylight import overload as overload_extractor
 
 ROOT     = Path(__file__).resolve().parent.parent
 DECKS    = ROOT / "benches" / "model"
@@ -23,6 +25,16 @@ I_MEAN   = 200e-6     # A, mean of the PRBS31 record and of the block runs
 SAMPLES  = 40         # mismatch samples of the offset deck, seeds 1 to 40
 MISMATCH = ("mos_", "res_", "cap_", "hbt_")
 FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# Overload behaviour that no block run gives. Fitted once at tt against the
+# transistors' overload record (make overload) and used at every corner.
+OVERLOAD_FIT = {
+    "C_IN_F":       0.5e-12,   # F, input node outside the loop
+    "DROOP_RATE":   6.0e3,     # A/s, sink current lost while the input is overdriven low
+    "DROOP_TAU_S":  50e-9,     # s, recovery of the sink drive
+    "MEMORY_A":     0.4e-3,    # A, pull of the stage's slow nodes after overdrive
+    "MEMORY_TAU_S": 0.5e-9,    # s
+}
 
 
 class BenchError(Exception):
@@ -148,8 +160,9 @@ def run(folder, header, netlist, figures):
     # limiting from the transfer over 0 to 2 mA about the 1 mA point
     deck("transfer")
     _, data = read_wrdata(folder / "transfer.txt")
-    current, volts = model.rising_part(data[:, 1], data[:, 2])
+    current, (volts, node) = model.rising_part(data[:, 1], data[:, 2], data[:, 3])
     _, v_high, v_low = model.fit_limits(current, volts, poles.zt)
+    stage = model.input_range(current, volts, node)
 
     # noise at the corner, integrated as the noise row does
     deck_noise = compose(ROOT / "benches" / "noise.sp", header, netlist, params)
@@ -175,12 +188,18 @@ def run(folder, header, netlist, figures):
         "f_low_khz":          f_low / 1e3,
         "v_high_mv":          v_high * 1e3,
         "v_low_mv":           v_low * 1e3,
+        "i_pos_ua":           stage.positive * 1e6,
+        "i_neg_ua":           stage.negative * 1e6,
+        "v_in_high_mv":       stage.node_high * 1e3,
+        "v_in_low_mv":        stage.node_low * 1e3,
         "noise_ua":           noise_rms * 1e6,
         "offset_ua":          offset * 1e6,
     })
     fitted = {
         "ZT_OHM": poles.zt, "F_NATURAL_HZ": poles.f_natural, "DAMPING": poles.damping,
         "F_LOW_HZ": f_low, "OFFSET_A": offset, "V_HIGH": v_high, "V_LOW": v_low,
+        "I_POS_A": stage.positive, "I_NEG_A": stage.negative,
+        "V_IN_HIGH": stage.node_high, "V_IN_LOW": stage.node_low, **OVERLOAD_FIT,
     }
 
     # model bandwidth from a small step, noise off
@@ -194,11 +213,30 @@ def run(folder, header, netlist, figures):
     # PRBS31 record, 2^16 bits, 50 uApp about 200 uA, with noise
     noisy, quiet = icarus("prbs31", folder, {**{k: real(v) for k, v in fitted.items()},
                                              "RECORD": 1, "NOISE_RMS_A": real(noise_rms),
+                                             "LENGTH": prbs.TAPS["prbs31"][0],
+                                             "TAP": prbs.TAPS["prbs31"][1],
+                                             "BITS": prbs.RECORD_BITS["prbs31"],
                                              "I_MEAN_A": real(I_MEAN), "I_PP_A": real(50e-6)})
     record = eye_extractor.measure_file(noisy, pattern="prbs31")
     figures["prbs31_eye_mv"] = record.height * 1e3
     figures["prbs31_tj_ps"] = record.jitter * 1e12
     figures["prbs31_dj_ps"] = eye_extractor.measure_file(quiet, pattern="prbs31").jitter * 1e12
+
+    # overload record; the figures come from the quiet output, as the
+    # transistors' record is silent
+    record = overload_extractor.RECORD
+    _, quiet = icarus("overload", folder, {
+        **{k: real(v) for k, v in fitted.items()}, "RECORD": 2,
+        "LENGTH": prbs.TAPS[record.pattern][0], "TAP": prbs.TAPS[record.pattern][1],
+        "BITS": record.bits, "LEAD_BITS": record.lead_bits, "BURST_BITS": record.burst_bits,
+        "UI_S": real(record.ui), "EDGE_S": real(record.edge), "I_MEAN_A": real(record.mean),
+        "I_PP_A": real(record.swing), "I_BURST_PP_A": real(record.burst_swing)})
+    result = overload_extractor.measure_file(quiet)
+    figures["overload_eye_mv"] = result.eye_height * 1e3
+    figures["overload_dj_ps"] = result.jitter * 1e12
+    figures["overload_bits_wrong"] = result.bits_wrong
+    figures["recovery_ns"] = result.recovery * 1e9
+    figures["overload_tail_eye_mv"] = result.tail_height * 1e3
 
 
 

@@ -76,9 +76,10 @@ minutes = 90
 # The model bench runs the blocks and the channel on transistors, fits the
 # real-number model to them and runs its records in Icarus.
 [[bench]]
-name    = "model"
-command = "python3 -m easylight.model_bench"
-cell    = ["tia_pair", "postamp", "driver", "offset_loop", "bias"]
+name       = "model"
+command    = "python3 -m easylight.model_bench"
+cell       = ["tia_pair", "postamp", "driver", "offset_loop", "bias"]
+as_printed = ["overload_eye_mv"]
 
 [[bench]]
 name = "levels"

@@ -235,8 +235,8 @@ def test_input_range_needs_the_node_to_move():
 
 def test_rising_part_starts_at_the_last_minimum():
     current = np.r_[1.0, 0.5, 0.0, 0.0, np.linspace(0.1, 2.0, 20)]
-    found, volts = model.rising_part(current, np.arange(current.size, dtype=float))
-    assert found[0] == 0.0 and volts[0] == 3.0 and found.size == 21
+    found, (volts,) = model.rising_part(current, np.arange(current.size, dtype=float))
+    assert found[0] == 0.0 and volts[0] == 3.0 and found.size == 21 and volts.size == 21
 
 
 def test_rising_part_refuses_a_falling_end():
