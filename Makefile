@@ -64,6 +64,7 @@ eye: deps netlist
 # the overload record at tt on the extracted pair; no row of the specification reads it
 overload: deps netlist layout
 	signoff sim signoff/channel.toml overload --corner tt -j 2
+	@cat build/signoff/channel.sim.overload/spec/overload/tt/post.log
 
 sweep: deps netlist
 	$(PYTHON) scripts/sweep.py

@@ -72,14 +72,16 @@ first 10 ns after the burst the two outputs differed by up to 94 mV (mean
 offset over the first 20 bits 96 and 76 mV). A 2 ps step therefore does not
 give the same figures. A step finer than 1 ps has not been run.
 
-The whole record took 30 min of wall time at tt, extraction included, with
-one ngspice thread on the 8-core machine that made the figures of the README.
+The whole record took 27 min of wall time at tt with ``make overload``,
+extraction included, on one ngspice thread of an 8-core machine.
 
 3. Limiting during the burst
 ============================
 
 The table gives the levels of each stage at the bit centres in the lead, and
-the range over the burst. The replica output xr stays within 2 mV of its
+the range over the burst. The levels come from the bench's node file, and the
+crossing delays of section 3.2 from the 1 ps piece of section 2, which gives
+the same burst to the last digit of its figures. The replica output xr stays within 2 mV of its
 quiescent 1.670 V, so xr minus xs follows the signal half alone.
 
 =================  =========  =============  ================

@@ -37,7 +37,7 @@ def crossed_corners():
     return [corner for corner in crossed["corner"] if corner["name"] not in names]
 
 
-# The overload record runs for about 30 minutes a corner and no row reads it,
+# The overload record runs for about half an hour at tt and no row reads it,
 # so the crossed runs leave it out.
 SKIPPED = ("model", "overload")
 
