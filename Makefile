@@ -87,6 +87,7 @@ plots: deps netlist layout
 # the overload record at tt on the extracted pair; no row of the specification reads it
 overload: deps netlist layout
 	signoff sim signoff/channel.toml overload --corner tt -j 2
+	@cat build/signoff/channel.sim.overload/spec/overload/tt/post.log
 
 # the model bench at tt: block runs, fit, PRBS31 and overload records
 model: deps netlist layout
