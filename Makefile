@@ -14,7 +14,7 @@ SOURCE     := signoff sim, extracted tia_pair, schematics for the other blocks
 CURVES     := build/curves
 CORNERS    := tt ss_hot ss_cold ff_cold hbt_slow_hot
 
-.PHONY: all deps netlist schematics layout plot patterns test eye overload plots model sweep crossed signoff check clean
+.PHONY: all deps netlist schematics layout plot patterns test eye overload plots model records sweep crossed signoff check clean
 
 all: netlist layout
 
@@ -92,6 +92,12 @@ overload: deps netlist layout
 # the model bench at tt: block runs, fit, PRBS31 and overload records
 model: deps netlist layout
 	signoff sim signoff/channel.toml model --corner tt -j 2
+
+# pictures of the model's PRBS31 eye and of both overload records at tt,
+# from the runs of make model and make overload
+records: deps
+	$(PYTHON) scripts/plot_records.py --model build/signoff/channel.sim.model/spec/model/tt \
+	    --transistors build/signoff/channel.sim.overload/spec/overload/tt/overload.txt
 
 sweep: deps netlist
 	$(PYTHON) scripts/sweep.py

@@ -219,6 +219,38 @@ layout and the other blocks as schematics, unless a scratch run is named.
        joined in channel), and bias_loop.sp measures it with Tian's probe.
        Margin 71.5 degrees at worst.
      - own row bias_loop_phase_margin
+   * - T9
+     - The model's only limit was a symmetric one at the output, which keeps a
+       2 mApp eye open. A run of the review on the schematic at tt closed the
+       eye between 1 and 1.5 mApp. In the overload record (2 mApp burst at
+       1 mA) the extracted pair puts 48 of 254 burst bits wrong at tt, and
+       its output then stands about 145 mV positive and needs 64.4 ns until
+       every bit is 15 mV clear of 0 V (``make overload``, tt).
+     - model claims what the transistors do not do
+     - The model's input stage takes its range and input node swing from a
+       transfer over 0 to 2 mA at each corner. Beyond the range the excess
+       charge piles up on the input node and must be carried off before the
+       stage lets go, the stage's slow nodes pull on after that, and the
+       sinks lose current while the input is overdriven low and recover in
+       50 ns. These three effects were fitted once at tt to the transistors'
+       record. Without the offset, as the transistors run it, the model at tt
+       gives a closed eye (-405.4 mV), 27 wrong bits and 65.1 ns of
+       recovery (model bench; Datasheet, section 9).
+     - own rows model_overload_closed and model_overload_recovery at every
+       corner; ``make overload`` for the transistors at tt
+   * - T10
+     - The xschem sheets were grids of devices joined by net labels alone,
+       which no reviewer could follow.
+     - unreadable schematics
+     - Every leaf sheet is drawn as a circuit, with wires, the signal left to
+       right and the supplies at top and bottom. Labels remain on ports and
+       on port nets at bulk and bias pins, and internal nets keep their
+       names through wire labels. The netlists written from the new sheets
+       hold the same device lines as before, sorted, and netgen found each
+       old and new cell netlist to match uniquely (one comparison at the
+       redraw, not repeated in CI).
+     - ``make netlist``; LVS of the drawn pair against the redrawn tia and
+       tia_pair sheets (``signoff run signoff/tia_pair.toml``)
 
 The driver is now cascoded, which reverses the fix of R2. Its tail still sits
 at 0.97 V at ss_cold, because the pair is fed 0.43 V below vccs.

@@ -235,12 +235,17 @@ def deterministic_jitter(time, volts, **options):
     return measure(time, volts, **options).jitter
 
 
-def measure_file(path, **options):
+def file_measure(function, path, **options):
+    """A waveform measurement applied to a wrdata file, whose name any error carries."""
     time, volts = load_waveform(path)
     try:
-        return measure(time, volts, **options)
+        return function(time, volts, **options)
     except ExtractionError as error:
         raise ExtractionError(f"{path}: {error}") from None
+
+
+def measure_file(path, **options):
+    return file_measure(measure, path, **options)
 
 
 # ---------------------------------------------------------------- command line

@@ -222,21 +222,24 @@ def run(folder, header, netlist, figures):
     figures["prbs31_tj_ps"] = record.jitter * 1e12
     figures["prbs31_dj_ps"] = eye_extractor.measure_file(quiet, pattern="prbs31").jitter * 1e12
 
-    # overload record; the figures come from the quiet output, as the
-    # transistors' record is silent
+    # Overload record, from the quiet output as the transistors' record is
+    # silent. It runs again without the offset, which is how the nominal
+    # transistors run it (make overload).
     record = overload_extractor.RECORD
-    _, quiet = icarus("overload", folder, {
-        **{k: real(v) for k, v in fitted.items()}, "RECORD": 2,
-        "LENGTH": prbs.TAPS[record.pattern][0], "TAP": prbs.TAPS[record.pattern][1],
+    overload = {
+        "RECORD": 2, "LENGTH": prbs.TAPS[record.pattern][0], "TAP": prbs.TAPS[record.pattern][1],
         "BITS": record.bits, "LEAD_BITS": record.lead_bits, "BURST_BITS": record.burst_bits,
         "UI_S": real(record.ui), "EDGE_S": real(record.edge), "I_MEAN_A": real(record.mean),
-        "I_PP_A": real(record.swing), "I_BURST_PP_A": real(record.burst_swing)})
-    result = overload_extractor.measure_file(quiet)
-    figures["overload_eye_mv"] = result.eye_height * 1e3
-    figures["overload_dj_ps"] = result.jitter * 1e12
-    figures["overload_bits_wrong"] = result.bits_wrong
-    figures["recovery_ns"] = result.recovery * 1e9
-    figures["overload_tail_eye_mv"] = result.tail_height * 1e3
+        "I_PP_A": real(record.swing), "I_BURST_PP_A": real(record.burst_swing)}
+    for name, offset_a, suffix in (("overload", offset, ""), ("overload_nominal", 0.0, "_nominal")):
+        _, quiet = icarus(name, folder, {**{k: real(v) for k, v in fitted.items()}, **overload,
+                                         "OFFSET_A": real(offset_a)})
+        result = overload_extractor.measure_file(quiet)
+        figures[f"overload{suffix}_eye_mv"] = result.eye_height * 1e3
+        figures[f"overload{suffix}_dj_ps"] = result.jitter * 1e12
+        figures[f"overload{suffix}_bits_wrong"] = result.bits_wrong
+        figures[f"recovery{suffix}_ns"] = result.recovery * 1e9
+        figures[f"overload{suffix}_tail_eye_mv"] = result.tail_height * 1e3
 
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from easylight import ExtractionError
-from easylight.eye import best_phase, fold_crossings, load_waveform, window, zero_crossings
+from easylight.eye import best_phase, file_measure, fold_crossings, window, zero_crossings
 from easylight.eye import measure as measure_eye
 from easylight.prbs import PERIOD, level_points, prbs_bits
 
@@ -169,11 +169,7 @@ def measure(time, volts, record=RECORD, margin=RECOVERY_MARGIN):
 
 
 def measure_file(path, **options):
-    time, volts = load_waveform(path)
-    try:
-        return measure(time, volts, **options)
-    except ExtractionError as error:
-        raise ExtractionError(f"{path}: {error}") from None
+    return file_measure(measure, path, **options)
 
 
 # ---------------------------------------------------------------- command line

@@ -55,26 +55,22 @@ module record_tb;
     localparam longint STEPS    = longint'($floor(RUN_S / DT_S + 1.0e-6));
 
     logic clock = 1'b1;
-    real  photocurrent, v_out, v_quiet;
+    real  photocurrent;
 
-    tia_model #(
-        .ZT_OHM(ZT_OHM), .F_NATURAL_HZ(F_NATURAL_HZ), .DAMPING(DAMPING),
-        .F_LOW_HZ(F_LOW_HZ), .OFFSET_A(OFFSET_A), .V_HIGH(V_HIGH), .V_LOW(V_LOW),
-        .I_POS_A(I_POS_A), .I_NEG_A(I_NEG_A), .V_IN_HIGH(V_IN_HIGH), .V_IN_LOW(V_IN_LOW),
-        .C_IN_F(C_IN_F), .DROOP_RATE(DROOP_RATE), .DROOP_TAU_S(DROOP_TAU_S),
-        .MEMORY_A(MEMORY_A), .MEMORY_TAU_S(MEMORY_TAU_S),
-        .NOISE_RMS_A(NOISE_RMS_A), .STEP_S(DT_S), .I_START_A(I_MEAN_A), .SEED(SEED)
-    ) channel (.clock(clock), .photocurrent(photocurrent), .v_out(v_out));
+    // channel 0 with noise, channel 1 without it for the deterministic jitter
+    real outputs [2];
 
-    // the same channel without noise, for the deterministic jitter
-    tia_model #(
-        .ZT_OHM(ZT_OHM), .F_NATURAL_HZ(F_NATURAL_HZ), .DAMPING(DAMPING),
-        .F_LOW_HZ(F_LOW_HZ), .OFFSET_A(OFFSET_A), .V_HIGH(V_HIGH), .V_LOW(V_LOW),
-        .I_POS_A(I_POS_A), .I_NEG_A(I_NEG_A), .V_IN_HIGH(V_IN_HIGH), .V_IN_LOW(V_IN_LOW),
-        .C_IN_F(C_IN_F), .DROOP_RATE(DROOP_RATE), .DROOP_TAU_S(DROOP_TAU_S),
-        .MEMORY_A(MEMORY_A), .MEMORY_TAU_S(MEMORY_TAU_S),
-        .NOISE_RMS_A(0.0), .STEP_S(DT_S), .I_START_A(I_MEAN_A), .SEED(SEED)
-    ) quiet (.clock(clock), .photocurrent(photocurrent), .v_out(v_quiet));
+    for (genvar n = 0; n < 2; n++) begin : channel
+        tia_model #(
+            .ZT_OHM(ZT_OHM), .F_NATURAL_HZ(F_NATURAL_HZ), .DAMPING(DAMPING),
+            .F_LOW_HZ(F_LOW_HZ), .OFFSET_A(OFFSET_A), .V_HIGH(V_HIGH), .V_LOW(V_LOW),
+            .I_POS_A(I_POS_A), .I_NEG_A(I_NEG_A), .V_IN_HIGH(V_IN_HIGH), .V_IN_LOW(V_IN_LOW),
+            .C_IN_F(C_IN_F), .DROOP_RATE(DROOP_RATE), .DROOP_TAU_S(DROOP_TAU_S),
+            .MEMORY_A(MEMORY_A), .MEMORY_TAU_S(MEMORY_TAU_S),
+            .NOISE_RMS_A(n == 0 ? NOISE_RMS_A : 0.0), .STEP_S(DT_S), .I_START_A(I_MEAN_A),
+            .SEED(SEED)
+        ) model (.clock(clock), .photocurrent(photocurrent), .v_out(outputs[n]));
+    end
 
     // ------------------------------------------------------------ pattern
     // Fibonacci register started with every stage at 1, as in easylight.prbs:
@@ -138,8 +134,8 @@ module record_tb;
             #(DT_FS / 2);
             clock = 1'b0;
             if (step % WRITE_EVERY == 0) begin
-                $fwrite(file, "%.10e %.6e\n", step * DT_S, v_out);
-                $fwrite(quiet_file, "%.10e %.6e\n", step * DT_S, v_quiet);
+                $fwrite(file, "%.10e %.6e\n", step * DT_S, outputs[0]);
+                $fwrite(quiet_file, "%.10e %.6e\n", step * DT_S, outputs[1]);
             end
             photocurrent = current_at((step + 0.5) * DT_S);
             #(DT_FS - DT_FS / 2);

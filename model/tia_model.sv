@@ -5,7 +5,8 @@
 
 module tia_model #(
     // ------------------------------------------------------------ parameters
-    // Every value is fitted per corner by the model bench and passed in with -P.
+    // The model bench passes every value in with -P, fitted at the corner,
+    // except the overload constants C_IN_F to MEMORY_TAU_S, fitted once at tt.
     parameter real ZT_OHM        = 2.0e3,    // transimpedance at 100 MHz
     parameter real F_NATURAL_HZ  = 8.0e9,    // natural frequency of the pole pair
     parameter real DAMPING       = 0.6,      // damping of the pole pair
@@ -18,10 +19,10 @@ module tia_model #(
     parameter real V_IN_HIGH     = 0.09,     // input node swing beyond the range, up
     parameter real V_IN_LOW      = 0.60,     // input node swing beyond the range, down
     parameter real C_IN_F        = 0.5e-12,  // input node capacitance outside the loop
-    parameter real DROOP_RATE    = 0.0,      // A/s, sink current lost while the sinks saturate
+    parameter real DROOP_RATE    = 0.0,      // A/s, sink current lost while overdriven low
     parameter real DROOP_TAU_S   = 50.0e-9,  // recovery of the sink drive
     parameter real MEMORY_A      = 0.0,      // pull of the stage's slow nodes after overload
-    parameter real MEMORY_TAU_S  = 1.0e-9,
+    parameter real MEMORY_TAU_S  = 1.0e-9,   // and its time constant
     parameter real NOISE_RMS_A   = 0.0,      // input noise, integrated over NOISE_BAND_HZ
     parameter real NOISE_BAND_HZ = 7.77e9,
     parameter real STEP_S        = 2.0e-12,  // update step
@@ -85,9 +86,9 @@ module tia_model #(
     // feedback lets go: the excess charge piles up on the input node, up to
     // a clamp, and the stage stays at its limit until that charge has been
     // carried off again. This is what delays the first bit after a run of
-    // overload. While the node sits at its lower clamp the sinks saturate
-    // and their drive sags, which lowers the sink current and recovers
-    // with DROOP_TAU_S.
+    // overload. While the node is driven low the sinks saturate and their
+    // drive sags, which lowers the sink current and recovers with
+    // DROOP_TAU_S, and the stage's slow nodes pull on after it lets go.
     real q_in, q_high, q_low, i_stage, i_droop, i_memory;
 
     function automatic real clamp_charge(input real q);
@@ -141,7 +142,9 @@ module tia_model #(
 
     // ------------------------------------------------------------ update
     // i_error = photocurrent + noise - i_loop + i_droop
-    // i_stage = input_stage(i_error)
+    // i_stage = input_stage(i_error) + i_memory
+    // di_memory/dt = (-MEMORY_A [while overdriven low] - i_memory) / MEMORY_TAU_S
+    // di_droop/dt  = DROOP_RATE [while overdriven low] - i_droop / DROOP_TAU_S
     // y'' + 2 zeta w_n y' + w_n^2 y = w_n^2 i_stage
     // v_out = limit(ZT_OHM y)
     // The offset loop integrates the limited output, so that its mean settles
@@ -149,11 +152,11 @@ module tia_model #(
     always @(posedge clock) begin
         i_noise = (NOISE_RMS_A > 0.0) ? noise_sd * gaussian() : 0.0;
         i_error = photocurrent + i_noise - i_loop + i_droop;
-        i_stage = input_stage(i_error);
+        i_stage  = input_stage(i_error);
         i_memory = i_memory + (((q_in < 0.0) ? -MEMORY_A : 0.0) - i_memory) * STEP_S / MEMORY_TAU_S;
-        i_stage = i_stage + i_memory;
-        i_droop = i_droop + ((q_in < 0.0) ? DROOP_RATE : 0.0) * STEP_S
-                          - i_droop * STEP_S / DROOP_TAU_S;
+        i_stage  = i_stage + i_memory;
+        i_droop  = i_droop + ((q_in < 0.0) ? DROOP_RATE : 0.0) * STEP_S
+                           - i_droop * STEP_S / DROOP_TAU_S;
 
         y_next = phi11 * y + phi12 * dy + gamma1 * i_stage;
         dy     = phi21 * y + phi22 * dy + gamma2 * i_stage;

@@ -1,0 +1,481 @@
+=====================================================
+easylight-tia: 10 Gb/s transimpedance front end
+=====================================================
+
+1. Description
+==============
+
+easylight-tia is the analog front end of a 10 Gb/s optical receiver, delivered
+as hard IP on IHP SG13G2. It converts the current of a PIN photodiode (0.25 pF
+with 10 ohm in series) into a differential voltage for the 100 ohm input of
+the limiting amplifier that follows on the same die, with at least 60 dBohm
+and 7 GHz at every corner of the specification.
+
+The input stage is a shunt-feedback amplifier built from a cascoded npn13G2
+common emitter and an emitter follower, with an rppd feedback resistor of
+800 ohm and a small cap_cmim across it. A matched replica of the stage, whose
+input carries a 0.25 pF cap_cmim in place of the photodiode, makes the pair
+pseudo-differential. Its output is filtered at 310 MHz so that it adds no
+noise. An offset loop senses the output and sinks the mean photocurrent at
+the signal input, so the output rests at 0 V differential, which is the
+decision threshold of the next stage. A cascoded post-amplifier and a
+back-terminated cascoded driver follow. The sink current is limited near
+1.45 mA, and the offset loop's integrator is clamped where the sink reaches
+its limit.
+
+The block diagram below shows the signal path and the offset loop.
+
+::
+
+            +---------------- offset_loop (sg13_hv error amplifier, cap_cmim) <-----+
+            | vsink                                                                  |
+  PD   IN   v                                                                        |
+ ---->--[ tia, signal half  ]--xs------------->+----------+   +----------------+  OUTP/OUTN
+        [ tia, replica half ]--xrf-[RXF,CXF]-xr>| postamp  |-->| driver, 50 ohm |--+--> 100 ohm
+         (0.25 pF cap_cmim)                     +----------+   +----------------+
+  IREF, EN --> [ bias: reference, cascode and sink biases, EN buffer, supply header ]
+
+The pair of input stages (tia_pair) is drawn, and the other blocks are
+schematics. Unless a section names another source, every figure in this
+datasheet comes from ``signoff run signoff/channel.toml`` with tia_pair as its
+extracted layout (capacitance) and postamp, driver, offset_loop and bias as
+schematic netlists with estimated wire loads. Figures of the real-number model
+are marked as such.
+
+2. Pins
+=======
+
+The channel has the pins listed below. Levels are the operating points of the
+levels bench over the five corners of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 80
+
+   * - Pin
+     - Type
+     - Function
+   * - IN
+     - input
+     - Photodiode anode. The node rests one V_BE above VEE (0.79 to 0.88 V).
+       The cathode goes to a filtered bias (section 8.1).
+   * - OUTP, OUTN
+     - output
+     - Differential output, 50 ohm back-terminated on each side, DC-coupled.
+       A photocurrent above the mean drives OUTP above OUTN. The common mode
+       sits 0.21 to 0.26 V below VCC.
+   * - IREF
+     - input
+     - Reference current of 100 uA into the pin. The pin sits at 1.69 to
+       1.91 V.
+   * - EN
+     - input
+     - Enable, a static CMOS level referred to VCC. High turns the channel
+       on; low opens the supply header of every block (standby).
+   * - VCC
+     - supply
+     - 2.5 V plus or minus 5 %.
+   * - VEE
+     - supply
+     - Ground.
+
+3. Device stress
+================
+
+The npn13G2 of the kit is held to at most 1.5 V from collector to emitter.
+The largest V_CE in the channel is 1.353 V at ff_cold (2.625 V, -20 C) with a
+2 mApp burst at 1 mA, 1.462 V at the slow corner at 2.625 V and -20 C, and
+1.419 V at the fast corner at 2.625 V and 85 C (vce bench and its own rows).
+With IREF open and EN high during power-up it stays at 0.114 V, because the
+supply header stays off while no reference current flows. The mean
+photocurrent must stay at or below 1.3 mA, the least sink range found over
+the locked and crossed corners.
+
+4. Operating conditions
+=======================
+
+The IP is specified over the conditions below. The corners of the sign-off
+combine them with the kit's process corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VCC
+     - 2.375
+     - 2.5
+     - 2.625
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Mean photocurrent
+     - 0
+     -
+     - 1
+     - mA
+   * - Signal for the eye figures, peak to peak
+     -
+     - 50
+     -
+     - uA
+   * - Reference current into IREF
+     -
+     - 100
+     -
+     - uA
+   * - Load, differential
+     -
+     - 100
+     -
+     - ohm
+   * - Photodiode capacitance, series resistance
+     -
+     - 0.25, 10
+     -
+     - pF, ohm
+
+The corners are tt (2.5 V, 27 C), ss_hot (ss at 2.375 V and 85 C), ss_cold
+(ss at 2.375 V and -20 C) and ff_cold (ff at 2.625 V and -20 C), all with the
+resistors, capacitors and HBTs at their matching corner, and hbt_slow_hot
+(tt MOS, slow HBTs, fast resistors and capacitors, 2.375 V, 85 C). Seven more
+crossings were run outside CI (Crossed corners).
+
+5. Electrical characteristics
+=============================
+
+.. include:: characteristics.rst
+
+The table below gives the figures of the levels bench, which the own rows
+output_common_mode and standby_current judge at 200 uA, at the five corners
+(``signoff sim signoff/channel.toml levels``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+   * - Supply current, EN high
+     - 22.06
+     - 23.27
+     - 23.94
+     - mA
+   * - Standby current, EN low, reference current not counted
+     - 0.007
+     - 0.008
+     - 0.027
+     - uA
+   * - Output common mode below VCC
+     - 0.206
+     - 0.229
+     - 0.256
+     - V
+   * - IN level
+     - 0.792
+     - 0.833
+     - 0.877
+     - V
+
+The output common mode does not move with the photocurrent (0, 200 uA and
+1 mA give the same figure to 1 uV), because the offset loop holds the
+differential output and the driver's loads set the common mode.
+
+6. Typical curves
+=================
+
+The transimpedance against frequency at the five corners, at 200 uA, is shown
+below (``make plots``, from ``signoff sim`` of the ac bench). The low corner
+is set by the offset loop and moves with the photocurrent, which sets the
+sinks' conductance.
+
+.. image:: zt_corners.png
+
+The input noise density at 85 C is shown below for tt and for the corner with
+the highest integrated noise (``make plots``, noise bench, estimated from
+.noise).
+
+.. image:: noise_density.png
+
+The PRBS7 eyes at 10 Gb/s and 50 uApp about 200 uA are shown below at tt and
+at the corner with the smallest eye (``make plots``, eye bench).
+
+.. image:: eye_tt.png
+
+.. image:: eye_worst.png
+
+The eye of the model's 2^16-bit PRBS31 record at tt, with the model's noise
+and its offset of mean plus 3 sigma, is shown below (``make model`` and
+``make records``, model only).
+
+.. image:: model_prbs31_eye.png
+
+The overload record at tt, on the transistors and on the model, is shown
+below (section 9).
+
+.. image:: overload_record.png
+
+7. Real-number model
+====================
+
+7.1 Equations
+-------------
+
+model/tia_model.sv is a SystemVerilog model in real numbers, run in Icarus
+Verilog. It takes the photocurrent in amperes and gives the differential
+output in volts, one update a step of 2 ps (50 a bit). Its equations, in the
+order in which they run, are these.
+
+- i_error = photocurrent + noise - i_loop + i_droop is the net current into
+  the input node.
+- The input stage passes i_error within its range (I_NEG_A out of the input
+  to I_POS_A into it). Beyond the range the excess charge piles up on the
+  input node (C_IN_F), up to the node swing of the transfer (V_IN_HIGH,
+  V_IN_LOW), and the stage stays at its limit until that charge has been
+  carried off. After an overdrive out of the input the stage is pulled
+  further for MEMORY_TAU_S (MEMORY_A), and the sinks lose current at
+  DROOP_RATE, which recovers with DROOP_TAU_S.
+- A pole pair (F_NATURAL_HZ, DAMPING) with unit DC gain is updated exactly
+  for an input held over the step, so the step size does not move the
+  bandwidth.
+- The output is ZT_OHM times the pole pair's output, limited by a tanh with
+  the limits V_HIGH and V_LOW.
+- The offset loop integrates the limited output with the corner F_LOW_HZ
+  until its mean is ZT_OHM times OFFSET_A, which leaves the offset of the
+  transistors at the output.
+- The noise is a seeded Gaussian sequence, white, whose density integrates to
+  NOISE_RMS_A up to 7.77 GHz. It is an estimate from the .noise analysis of
+  the transistors, which are silent in a transient.
+
+7.2 Parameters
+--------------
+
+The model bench (``python3 -m easylight.model_bench``, run by signoff as the
+command bench model at every corner) fits the parameters to runs of the
+extracted pair and the schematic blocks at the same corner:
+
+- ZT_OHM, F_NATURAL_HZ and DAMPING are fitted in dB to the product of the
+  transfers of tia_pair, postamp and driver, each taken with the real next
+  stage as its load, from 100 MHz to the 6 dB point (benches/model/blocks.sp,
+  with the offset loop held at its level at 200 uA);
+- F_LOW_HZ is the low -3 dB corner of the whole channel at 200 uA
+  (benches/model/channel.sp);
+- V_HIGH, V_LOW and the input stage range come from the transfer of the
+  channel over 0 to 2 mA about the 1 mA point (benches/model/transfer.sp);
+- OFFSET_A is the end of mean plus or minus 3 sigma further from zero, over
+  the offset bench run on the same 40 seeds and mismatch sections as the
+  offset row (at tt it gives the row's 4.498 uA to the last digit);
+- NOISE_RMS_A is the noise bench at the corner's own temperature and 200 uA,
+  integrated from 1 MHz to 7.77 GHz as the noise row does.
+
+C_IN_F (0.5 pF), DROOP_RATE (6 mA/us), DROOP_TAU_S (50 ns), MEMORY_A (0.4 mA)
+and MEMORY_TAU_S (0.5 ns) have no block run. They were fitted once at tt to
+the transistors' overload record (section 9) and are used at every corner.
+
+.. include:: model_parameters.rst
+
+7.3 Accuracy
+------------
+
+The row model_bandwidth compares the model's -3 dB bandwidth, taken from its
+response to a 1 uA step, with that of the channel's ac run at the same corner.
+The difference is at most 0.39 % (hbt_slow_hot). A two-pole fit cannot follow
+the slow dip of the transfer below 100 MHz (section 10), and the model's
+transfer is flat there. The record testbench writes every fifth step; on the
+tt record this moves the eye height by 0.08 mV and the jitter by 0.1 ps
+against writing every step (scratch run of the testbench).
+
+7.4 Use
+-------
+
+The model is compiled with ``iverilog -g2012`` from model/tia_model.sv, with
+the parameters of a corner passed as ``-P`` overrides, and driven by a clock
+of the step period. model/record_tb.sv shows its use and runs the step, the
+PRBS31 and the overload records. ``make model`` runs the whole bench at tt.
+
+8. Application notes
+====================
+
+8.1 Photodiode bias
+-------------------
+
+The photodiode's cathode is the channel's only input that is not filtered
+on chip, and its ripple reaches IN through the 0.25 pF of the photodiode as a
+current of 2 pi f C V. A ripple of 1 mV at 100 MHz gives 0.16 uA, and at
+1 GHz 1.6 uA, which is above the input noise of 0.9 uA and a quarter of the
+offset budget (computed, not simulated). The cathode must therefore be fed
+from its own RC or LC filter, apart from VCC of the channel, to below about
+0.5 mV of ripple up to 1 GHz.
+
+8.2 Next stage
+--------------
+
+The output is DC-coupled and rests at 0 V differential, with its common mode
+0.21 to 0.26 V below VCC (section 5). A next stage on the same VCC must
+accept an input common mode in that range. The 100 ohm differential load of
+the sign-off is the limiting amplifier's input, and the 20 fF of wiring per
+output in the netlists corresponds to about 100 um.
+
+8.3 Bond wire at the input
+--------------------------
+
+The photodiode is off the die, so its bond wire sits in series with IN. The
+bondwire bench puts 0.3 nH between the photodiode model and IN
+(``signoff sim signoff/channel.toml bondwire``, 200 uA). The table gives the
+result against the ac bench of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Bandwidth, no wire
+     - Bandwidth, 0.3 nH
+     - Peaking, no wire
+     - Peaking, 0.3 nH
+   * - tt
+     - 9.44 GHz
+     - 9.82 GHz
+     - 0.52 dB
+     - 1.17 dB
+   * - ss_hot
+     - 7.43 GHz
+     - 7.66 GHz
+     - 0.52 dB
+     - 0.91 dB
+   * - ff_cold
+     - 11.98 GHz
+     - 12.53 GHz
+     - 0.54 dB
+     - 1.60 dB
+
+The wire resonates with the photodiode and the input capacitance, which
+raises the bandwidth and the peaking. With 0.3 nH the peaking exceeds the
+project's own 1 dB at tt and ff_cold, so the bond wire must be kept at or
+below 0.3 nH, and shorter where the eye's overshoot matters. The eye has not
+been run with the wire.
+
+8.4 Enable and power-up
+-----------------------
+
+EN high turns the channel on, and the output is within 10 uA (input-referred)
+of its final value 59.7 us after EN rises at worst (ss_hot, 1 mA). The
+offset loop's integrator is held at its dark point while the bias settles, so
+the channel starts with light on its input. With EN low every block loses its
+supply and the channel draws 7 to 27 nA.
+
+9. Overload
+===========
+
+The overload record is one PRBS7 stream at 10 Gb/s about a mean of 1 mA: 254
+bits at 50 uApp, a burst of 254 bits from 0 to 2 mA (2 mApp), and 3048 bits
+at 50 uApp. Its figures are the eye height and jitter of the burst, the burst
+bits on the wrong side of 0 V, and the recovery time, from the end of the
+burst until every bit keeps 15 mV on its side of 0 V (half the specification's
+30 mV eye). The transistors run it at tt (``make overload``, 27 min); the
+model runs it at every corner in the model bench, with the offset of mean
+plus 3 sigma (section 7.2).
+
+The table compares the two at tt. The transistors run without mismatch, so
+the model is shown both without its offset and with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 18 12
+
+   * - Figure
+     - Transistors
+     - Model, no offset
+     - Model, 4.5 uA offset
+     - Unit
+   * - Burst eye height
+     - -411.3
+     - -405.4
+     - -405.4
+     - mV
+   * - Burst deterministic jitter
+     - 95.7
+     - 88.1
+     - 85.6
+     - ps
+   * - Burst bits wrong, of 254
+     - 48
+     - 27
+     - 26
+     -
+   * - Recovery
+     - 64.4
+     - 65.1
+     - 78.5
+     - ns
+   * - Eye height after recovery
+     - 105.8
+     - 106.0
+     - 91.8
+     - mV
+
+Both close the eye during the burst and hold the output off 0 V for tens of
+nanoseconds after it. On the transistors the input stage saturates for ones
+and cuts off for zeros, and the first bit after a run comes 130 to 750 ps
+late, so bits go wrong; the saturated sinks drag the sink drive down, which
+leaves the output about 145 mV positive after the burst and recovers with
+50 ns (Overload of the transistor-level channel). The model puts about half
+as many bits wrong as the transistors (27 against 48), because its input
+stage has one charge and one slow pull where the transistors have several
+slow nodes, and its burst jitter is 8 % lower. Without the offset its
+recovery is within 1 % of the transistors'; the offset of mean plus 3 sigma
+adds 13 ns. Once the channel has recovered, the 50 uApp eye about 1 mA is
+open again. A full-extinction swing closes the eye between 1 and 1.5 mApp
+(a run of the design review on the schematic at tt).
+
+10. Known limitations
+=====================
+
+The following are known and are not covered by a row.
+
+- The bandwidth stretch goal of 8 GHz is missed at ss_hot (7.43 GHz) and at
+  the crossing sf_hot (7.51 GHz, crossed run on the extracted pair). The
+  specification's 7 GHz holds everywhere.
+- The eye closes for a full-extinction swing between 1 and 1.5 mApp, and a
+  2 mApp burst needs 64.4 ns of recovery at tt (section 9). Only tt has been
+  run on the transistors.
+- The ac analysis of ngspice gives the self-heating of the output stages the
+  wrong sign. The ac bench shows a dip of up to 0.4 dB between 300 kHz and
+  100 MHz, which is a rise of about 0.4 dB in a transient (Design failures,
+  section 3.3). The model has a flat transfer there.
+- The offset at the crossing ff_hot_lv is not measured, because 5 of 40
+  mismatch samples on the schematic and 7 of 40 on the extracted pair lose
+  the operating point in ngspice (Design failures, section 3.6).
+- The V_CE of the 1 mA burst at the crossing fs_cold is not measured, because
+  the operating point of that run does not converge; the dark and 200 uA runs
+  give 1.27 V at most (Design failures, section 3.5).
+- The input noise is an estimate from .noise. The model's noise is white at
+  the input with the density that gives the same integral to 7.77 GHz, so its
+  spectrum is flatter than the transistors'.
+- The overload constants of the model were fitted at tt only.
+- With IREF missing and EN high, the channel stays off (its largest V_CE is
+  0.114 V). A missing reference is outside the operating conditions.
+
+11. Layout
+==========
+
+The drawn pair is shown below. Its two halves are one cell placed twice,
+mirrored about the axis between them, with the input sinks, the replica
+capacitor and the sink limiter below the inputs. It passes the kit's DRC
+deck and LVS (``signoff run signoff/tia_pair.toml``).
+
+.. image:: tia_pair_layout.png
+
+The schematic of one tia half is shown below.
+
+.. image:: tia_schematic.png

@@ -32,6 +32,10 @@ capacitor and the sink limiter below the inputs.
 
 ![Layout of tia_pair](doc/tia_pair_layout.png)
 
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions,
+characteristics over the corners, typical curves, the real-number model,
+application notes and known limitations. This page keeps a summary.
+
 ## 1. Results
 
 The figures below come from `signoff run signoff/channel.toml` with tia_pair
@@ -56,11 +60,13 @@ given, with where it occurs.
 | Start-up from EN | at most 100 us | 59.7 us | ss_hot, 1 mA | tia_pair extracted |
 | Largest npn13G2 V_CE | at most 1.5 V | 1.353 V | ff_cold, 1 mA | tia_pair extracted |
 | Power | at most 95 mW | 58.2 mW | tt, 200 uA | tia_pair extracted |
-| Model bandwidth against transistors | at most 10 % | not measured | | model not built |
+| Model bandwidth against transistors | at most 10 % | 0.39 % | hbt_slow_hot | model fitted to the extracted pair |
 
 Mismatch is run on the offset row only, with 40 fixed seeds a corner. The
-real-number model does not exist yet, so the model row is not measured and
-stands in `signoff/pending`. The bandwidth stretch goal is missed at ss_hot.
+real-number model (model/tia_model.sv, Icarus) is fitted at every corner to
+block runs of the same netlists by the command bench model, which also runs
+its 2^16-bit PRBS31 and 2 mApp overload records (Datasheet, section 7). The
+bandwidth stretch goal is missed at ss_hot.
 There the schematic gave 8.80 GHz, and the drawn pair's wiring with the larger
 feedback capacitor that restores its loop margin brings it to 7.43 GHz
 (Design failures, section 7.6).
@@ -81,6 +87,13 @@ The table gives the project's rows, with the same run.
 | Largest V_CE, ff at 2.625 V and 85 C | at most 1.5 V | 1.419 V | 1 mA |
 | Largest V_CE with IREF open and EN high | at most 1.5 V | 0.114 V | hbt_slow_hot |
 | Phase margin of the bias reference loop | at least 60 deg | 71.5 deg | hbt_slow_hot |
+| Output common mode below VCC | 0.19 to 0.27 V | 0.206 to 0.256 V | ff_cold, ss_hot |
+| Standby current, EN low | at most 1 uA | 0.027 uA | hbt_slow_hot |
+| Model's own bandwidth | at least 7 GHz | 7.41 GHz | ss_hot |
+| Model's PRBS31 eye height, noise and offset included | at least 30 mV | 44.4 mV | hbt_slow_hot |
+| Model's PRBS31 deterministic jitter | at most 15 ps | 13.7 ps | ss_hot |
+| Model's 2 mApp overload eye, closed as on the transistors | at most 0 mV | -383.7 mV | hbt_slow_hot |
+| Model's recovery after the overload burst | at most 110 ns | 97.9 ns | hbt_slow_hot |
 
 At hbt_slow_hot the transimpedance is 63.65 dBohm, the bandwidth 8.22 GHz, the
 noise 0.939 uA and the eye height 70.4 mV. Every bench was also run once at
@@ -134,6 +147,9 @@ The other targets are listed below.
 | `make crossed STAGE=name` | runs every bench once at the seven crossed corners and writes doc/crossed/name.csv; `CROSSED_FLAGS=--schematic` runs the pair from its schematic, and `--bench NAME` in it runs one bench |
 | `make sweep` | repeats the sizing sweep of Q1 and Rf (Sizing of the input stage, section 1) |
 | `make overload` | runs the overload record (a 2 mApp burst inside a 50 uApp PRBS7 stream at 1 mA) at tt on the extracted pair and prints its figures (Overload of the transistor-level channel) |
+| `make model` | runs the model bench at tt: block runs, fit, PRBS31 and overload records through the model in Icarus |
+| `make records` | draws doc/model_prbs31_eye.png and doc/overload_record.png from the runs of `make model` and `make overload` |
+| `make schematics` | rewrites doc/tia_schematic.png from the tia sheet |
 | `make patterns` | rewrites the generated PRBS7 pattern files and the overload record's stimulus in `benches/` |
 
 ## 3. Sign-off
@@ -149,9 +165,11 @@ bench on the whole channel, with tia_pair from its extracted layout.
 `signoff/tia_pair.toml` (kind analog) judges the drawn pair's DRC, LVS and
 extraction, and its phase-margin row on the extracted pair alone. Its bench
 takes the neighbouring blocks as plain subcircuits from build/netlist/plain.
-Each configuration carries one planted fault: the offset loop's clamp
-resistor ten times too short, caught by startup_final, and the replica
-capacitor strapped to the signal input, caught by LVS.
+The configurations carry three planted faults: the offset loop's clamp
+resistor ten times too short, caught by startup_final; the post-amplifier's
+degeneration capacitor left out of its sheet, caught by the model's own
+bandwidth row; and the replica capacitor strapped to the signal input,
+caught by LVS.
 
 A whole `.ci/run` on a clean clone took 13 min 40 s of wall time on the
 8-core machine that made the figures of section 1, with nothing else running
@@ -180,6 +198,8 @@ The repository is laid out as follows.
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, sizing, design review, crossed corners, failures, overload, layout and schematic pictures, datasheet curves |
 
-The machine needs ngspice, xschem, KLayout, Magic, netgen, signoff, GNU make,
-Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs pytest,
+The machine needs ngspice, xschem, KLayout, Magic, netgen, Icarus Verilog,
+signoff, GNU make, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`;
+`.ci/run` installs Icarus from the distribution when it is missing, and
+`make schematics` needs ImageMagick. `.ci/run` installs pytest,
 matplotlib and NumPy from PyPI.
