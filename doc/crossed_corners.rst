@@ -125,11 +125,14 @@ closest to the limit, with
 Corner     Dark      200 uA    1 mA
 =========  ========  ========  ==============================
 sf_hot     0.998 V   1.007 V   1.336 V
-fs_cold    1.260 V   1.266 V   no figure: operating point
+fs_cold    1.260 V   1.266 V   1.346 V, scratch run with start values
 ff_hot_hv  1.341 V   1.349 V   1.419 V
 =========  ========  ========  ==============================
 
 The stops at ff_hot_hv (schematic) and sf_hot (extracted) are gone, and the
 finer step finds 1.460 V at ss_cold_hv, 1 mA, where 2.5 ps found 1.422 V. At
 fs_cold the operating point of the 1 mA burst run still does not converge, on
-either netlist, and the case stands in signoff/pending.
+either netlist. Start values from the end of the converged start-up run
+carried it in a scratch copy of the bench, and the whole burst then gave
+1.346 V (Design failures, section 3.5). The values are not in the project's
+bench, so a rerun of the crossed runs still has no figure there.

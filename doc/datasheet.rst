@@ -456,9 +456,9 @@ The following are known and are not covered by a row.
 - The offset at the crossing ff_hot_lv is not measured, because 5 of 40
   mismatch samples on the schematic and 7 of 40 on the extracted pair lose
   the operating point in ngspice (Design failures, section 3.6).
-- The V_CE of the 1 mA burst at the crossing fs_cold is not measured, because
-  the operating point of that run does not converge; the dark and 200 uA runs
-  give 1.27 V at most (Design failures, section 3.5).
+- The operating point of the vce bench's 1 mA burst run does not converge
+  at the crossing fs_cold. A scratch run with start values gave 1.346 V
+  there (Design failures, section 3.5).
 - The input noise is an estimate from .noise. The model's noise is white at
   the input with the density that gives the same integral to 7.77 GHz, so its
   spectrum is flatter than the transistors'.

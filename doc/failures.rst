@@ -154,8 +154,33 @@ ps, as in the eye bench. All nine runs of the vce rows complete with it
 crossings (Crossed corners, section 5), and the finer step finds a higher peak
 in the cold burst: 1.462 V at ss_cold, 2.625 V, 1 mA, against 1.422 V with 2.5
 ps. At fs_cold, 1 mA, the operating point of the burst run does not converge
-on either netlist, while the start-up run before it completes; that crossing
-stands in signoff/pending.
+on either netlist, while the start-up run before it completes.
+
+The fs_cold, 1 mA burst run was then tried in scratch decks of its own run
+folder (extracted pair, EN high, input at its 1 mA mean). In every failing
+case the HBT model first reported a NaN in its temperature limiting function,
+and the transient operating point stopped with "timestep too small" on QK of
+the replica half (xr_xqk). Gmin and source stepping with 200 steps each, itl1
+and itl6 at 1000 and the KLU solver failed in this way. A transient operating
+point (optran) with a 20 us supply ramp and a 200 us run failed on the same
+transistor. A DC sweep of the temperature from 27 C to -20 C in 1 C steps
+converged at every point and ended at the settled state of the start-up run
+(input 0.8659 V, outputs 2.4125 V and 2.4116 V), but a transient computes its
+operating point anew. Start values (.nodeset) at the end of the converged
+start-up run carried the point at once, both on all 312 nodes of the
+channel and on 116 of them, which are the 21 nets between the blocks and the
+thermal and substrate nodes (t, s1) of every npn13G2. The nets between the
+blocks did not carry it alone, with the thermal nodes, or with every net inside
+tia_pair, and neither did the thermal or the substrate nodes alone. From that
+point the whole burst completed at the 1 ps step, with 1.342 V at most (Q1a's
+cascode, signal half) and 1.346 V over the bench's three runs (Q2c of the
+replica, start-up), below the 1.5 V limit. The start values were put into a
+copy of the vce bench and left out of the project's bench: they hold fs_cold
+figures at every corner, name nodes of the extracted pair that the schematic
+does not have, and in that copy the ff_cold burst run found its operating
+point only through the transient operating point of ngspice, although its
+figure stayed at 1.3528 V. The crossing's figure is the scratch run's
+1.346 V.
 
 3.6 Operating point of some mismatch samples
 --------------------------------------------

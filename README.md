@@ -100,10 +100,11 @@ noise 0.939 uA and the eye height 70.4 mV. Every bench was also run once at
 seven crossed corners outside CI, before the repairs, after them and on the
 extracted pair (Crossed corners). In the crossed runs on the extracted pair,
 every binding row is met at every crossing where it has a figure. The offset
-at ff_hot_lv (7 of 40 mismatch samples lose the operating point in ngspice)
-and the V_CE of the 1 mA burst at fs_cold (its operating point does not
-converge) have none, and stand in `signoff/pending` with the bandwidth stretch
-goal, 7.51 GHz at sf_hot in the same runs.
+at ff_hot_lv has none (7 of 40 mismatch samples lose the operating point in
+ngspice) and stands in `signoff/pending` with the bandwidth stretch goal,
+7.51 GHz at sf_hot in the same runs. The V_CE of the 1 mA burst at fs_cold,
+whose operating point does not converge in the bench, is 1.346 V in a
+scratch run with start values (Design failures, section 3.5).
 
 The ac bench also prints the deepest dip below the 100 MHz value between 300
 kHz and 100 MHz (dip_db, 0.4 dB at worst). It is the self-heating of the
