@@ -14,7 +14,7 @@ SOURCE     := signoff sim, extracted tia_pair, schematics for the other blocks
 CURVES     := build/curves
 CORNERS    := tt ss_hot ss_cold ff_cold hbt_slow_hot
 
-.PHONY: all deps netlist schematics layout plot patterns test eye overload plots model records sweep crossed signoff check clean
+.PHONY: all deps netlist schematics layout plot patterns test eye overload plots model records datasheet sweep crossed signoff check clean
 
 all: netlist layout
 
@@ -110,6 +110,11 @@ crossed: netlist layout
 
 signoff: netlist layout $(NEIGHBOURS)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the datasheet's generated tables, from the last signoff run of the channel
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/channel/spec/values.csv \
+	    --run "the signoff run of signoff/channel.toml" --model build/signoff/channel/spec/model
 
 check: netlist test signoff
 	@echo "---------------- signoff/pending"
