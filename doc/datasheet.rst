@@ -274,7 +274,8 @@ extracted pair and the schematic blocks at the same corner:
   channel over 0 to 2 mA about the 1 mA point (benches/model/transfer.sp);
 - OFFSET_A is the end of mean plus or minus 3 sigma further from zero, over
   the offset bench run on the same 40 seeds and mismatch sections as the
-  offset row (at tt it gives the row's 4.498 uA to the last digit);
+  offset row (at the four corners of that row it gives the row's figures,
+  4.498 uA at tt, to the printed digits);
 - NOISE_RMS_A is the noise bench at the corner's own temperature and 200 uA,
   integrated from 1 MHz to 7.77 GHz as the noise row does.
 

@@ -50,7 +50,7 @@ given, with where it occurs.
 | -3 dB bandwidth | at least 7 GHz (stretch 8) | 7.43 GHz | ss_hot, 200 uA | tia_pair extracted |
 | Low cutoff of the offset loop | at most 200 kHz | 86.8 kHz | ff_cold, 200 uA | tia_pair extracted |
 | Input noise to 7.77 GHz at 85 C, from .noise | at most 1.6 uA (stretch 1.2) | 0.898 uA | ss_hot, 25 uA | tia_pair extracted |
-| Offset at 200 uA, mean plus 3 sigma of 40 seeds | at most 10 uA | 4.99 uA | ss_cold | tia_pair extracted |
+| Offset at 200 uA, mean plus 3 sigma of 40 seeds | at most 10 uA | 4.97 uA | ss_cold | tia_pair extracted |
 | PRBS7 eye height at 50 uApp, typical | at least 30 mV | 106.2 mV | tt, 200 uA | tia_pair extracted |
 | PRBS7 eye height at 50 uApp | at least 30 mV | 97.7 mV | ss_hot, 200 uA | tia_pair extracted |
 | PRBS7 deterministic jitter, typical | at most 15 ps | 1.30 ps | tt, 200 uA | tia_pair extracted |
