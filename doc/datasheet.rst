@@ -300,8 +300,9 @@ against writing every step (scratch run of the testbench).
 -------
 
 The model is compiled with ``iverilog -g2012`` from model/tia_model.sv, with
-the parameters of a corner passed as ``-P`` overrides, and driven by a clock
-of the step period. model/record_tb.sv shows its use and runs the step, the
+the parameters of a corner set on its instance, and driven by a clock of the
+step period (STEP_S). Its input must be set half a step ahead of each rising
+edge. The testbench takes the parameters as ``-P`` overrides of its own. model/record_tb.sv shows its use and runs the step, the
 PRBS31 and the overload records. ``make model`` runs the whole bench at tt.
 
 8. Application notes
@@ -310,13 +311,13 @@ PRBS31 and the overload records. ``make model`` runs the whole bench at tt.
 8.1 Photodiode bias
 -------------------
 
-The photodiode's cathode is the channel's only input that is not filtered
-on chip, and its ripple reaches IN through the 0.25 pF of the photodiode as a
-current of 2 pi f C V. A ripple of 1 mV at 100 MHz gives 0.16 uA, and at
-1 GHz 1.6 uA, which is above the input noise of 0.9 uA and a quarter of the
-offset budget (computed, not simulated). The cathode must therefore be fed
-from its own RC or LC filter, apart from VCC of the channel, to below about
-0.5 mV of ripple up to 1 GHz.
+The photodiode's cathode is biased from outside the channel, and any ripple
+on it reaches IN through the 0.25 pF of the photodiode as a current of
+2 pi f C V, with nothing on chip to reject it. A ripple of 1 mV gives 0.16 uA
+at 100 MHz and 1.6 uA at 1 GHz, which is above the input noise of 0.9 uA
+(computed, not simulated). The cathode must therefore be fed through its own
+RC or LC filter, apart from VCC of the channel, to below about 0.5 mV of
+ripple up to 1 GHz. The benches tie the cathode to a clean VCC.
 
 8.2 Next stage
 --------------
