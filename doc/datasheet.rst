@@ -301,8 +301,10 @@ against writing every step (scratch run of the testbench).
 
 The model is compiled with ``iverilog -g2012`` from model/tia_model.sv, with
 the parameters of a corner set on its instance, and driven by a clock of the
-step period (STEP_S). Its input must be set half a step ahead of each rising
-edge. The testbench takes the parameters as ``-P`` overrides of its own. model/record_tb.sv shows its use and runs the step, the
+step period (STEP_S). Each rising edge takes the input as held over the step
+before it, so the record testbench sets the input to its value at the middle
+of each step, half a step before the edge, and takes the parameters as
+``-P`` overrides of its own. model/record_tb.sv shows its use and runs the step, the
 PRBS31 and the overload records. ``make model`` runs the whole bench at tt.
 
 8. Application notes
