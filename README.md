@@ -172,10 +172,12 @@ degeneration capacitor left out of its sheet, caught by the model's own
 bandwidth row; and the replica capacitor strapped to the signal input,
 caught by LVS.
 
-A whole `.ci/run` on a clean clone took 13 min 40 s of wall time on the
-8-core machine that made the figures of section 1, with nothing else running
-(the last run before this text, which gave the same figures). It is a
-benchmark only; no test is timed.
+A whole `.ci/run` on a clean clone took 29 min 0 s of wall time on the
+8-core machine that made the figures of section 1 (the last run before this
+text, which gave the same figures). The model bench, with its 40 offset
+samples and its records at each of the five corners, and its planted fault,
+which reruns it, take about half of that. It is a benchmark only; no test is
+timed.
 
 The channel has no clocked logic. EN is a static level that the bias block
 buffers with sg13_hv inverters, so the logic checks of the specification
