@@ -207,6 +207,15 @@ start values, and all 160 samples of the four locked corners converge
 (Crossed corners, sections 3 and 4), and the crossing stands in
 signoff/pending.
 
+3.7 Repeated time point in a long record
+----------------------------------------
+The first run of the overload record on the transistors (``make overload``,
+tt) completed, but its extractor refused the output file, because the last
+two rows held the same time. The final step of the 355.6 ns run was shorter
+than the ten digits that the run's settings print. The deck now linearizes
+the output onto the 1 ps grid before it writes it, and the rerun gave the
+figures taken from the first run's data.
+
 4. Offset loop and sinks
 ========================
 
