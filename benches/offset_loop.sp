@@ -3,7 +3,7 @@
 .include netlist/channel.sp
 .include benches/harness.inc
 
-ipd     vcc  pda  dc 0
+ipd     vcc  pda  dc {iavg}
 ven     enx  0    {vdd}
 xdut    in outp outn iref en vcc 0 e e er er vso vsi ref ref channel_open
 
