@@ -71,7 +71,7 @@ patterns:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-eye: deps netlist
+eye: deps netlist layout
 	signoff sim signoff/channel.toml eye --corner tt
 	$(PYTHON) scripts/plot_eye.py --title "$(SOURCE)" build/signoff/channel.sim.eye/spec/eye \
 	    doc/eye_tt.png

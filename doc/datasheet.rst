@@ -467,6 +467,11 @@ The following are known and are not covered by a row.
   the input with the density that gives the same integral to 7.77 GHz, so its
   spectrum is flatter than the transistors'.
 - The overload constants of the model were fitted at tt only.
+- The extraction merges the two drawn halves of Q1 (Nx 5 each) into one
+  Nx 10 device, which then takes one mismatch draw of the kit's 10 % area
+  sigma instead of two averaged draws. The offset figures on the extracted
+  pair are therefore pessimistic for Q1. Matched arrays drawn later carry an
+  emitter resistor on each instance, so that the extraction keeps them apart.
 - With IREF missing and EN high, the channel stays off (its largest V_CE is
   0.114 V). A missing reference is outside the operating conditions.
 

@@ -349,7 +349,7 @@ C {opin.sym} 4740 -360 0 0 {name=p5 lab=vcasf}
 C {opin.sym} 3600 -300 0 0 {name=p6 lab=vbp}
 C {opin.sym} 3000 -100 0 0 {name=p7 lab=vbn}
 C {opin.sym} 5300 -300 0 0 {name=p8 lab=vped}
-C {iopin.sym} 5960 -400 0 0 {name=p9 lab=ibias}
+C {opin.sym} 5960 -400 0 0 {name=p9 lab=ibias}
 C {iopin.sym} 0 -600 0 1 {name=p10 lab=vcc}
 C {iopin.sym} 0 400 0 1 {name=p11 lab=vee}
 C {iopin.sym} 2380 -100 0 1 {name=p12 lab=ref_c}

@@ -353,7 +353,7 @@ C {ipin.sym} 1100 60 0 0 {name=p1 lab=sp}
 C {ipin.sym} 1100 -20 0 0 {name=p2 lab=sn}
 C {opin.sym} 6100 -300 0 0 {name=p3 lab=vsink}
 C {ipin.sym} 2460 -300 0 0 {name=p4 lab=vped}
-C {iopin.sym} 0 -440 0 1 {name=p5 lab=ibias}
+C {ipin.sym} 0 -440 0 1 {name=p5 lab=ibias}
 C {ipin.sym} 3960 -440 0 0 {name=p6 lab=en}
 C {iopin.sym} 0 -600 0 1 {name=p7 lab=vccs}
 C {iopin.sym} 0 400 0 1 {name=p8 lab=vee}
