@@ -14,7 +14,7 @@ SOURCE     := signoff sim, extracted tia_pair, schematics for the other blocks
 CURVES     := build/curves
 CORNERS    := tt ss_hot ss_cold ff_cold hbt_slow_hot
 
-.PHONY: all deps netlist schematics layout plot patterns test eye overload plots model records datasheet sweep crossed signoff check clean
+.PHONY: all deps netlist schematics layout plot patterns test eye overload plots noise-table model records datasheet sweep crossed signoff check clean
 
 all: netlist layout
 
@@ -83,6 +83,10 @@ plots: deps netlist layout
 	        --out $(CURVES)/$$bench.$$corner || exit 1; \
 	done; done
 	$(PYTHON) scripts/plot_curves.py --title "$(SOURCE)" $(CURVES) doc
+
+# input noise over mean photocurrent at 85 C, every corner, into doc/noise_table.rst
+noise-table: netlist layout
+	$(PYTHON) scripts/noise_table.py
 
 # the overload record at tt on the extracted pair; no row of the specification reads it
 overload: deps netlist layout
