@@ -191,6 +191,97 @@ The output common mode does not move with the photocurrent (0, 200 uA and
 1 mA give the same figure to 1 uV), because the offset loop holds the
 differential output and the driver's loads set the common mode.
 
+The -3 dB bandwidth is read against the larger of the transimpedance at
+100 MHz and the low-frequency level, which a transient lock-in at 1 MHz gives.
+The ac analysis of ngspice takes the self-heating of the HBTs with the wrong
+sign, and in the transient the low-frequency level lies 0.46 to 1.11 dB above
+the 100 MHz value, so the low-frequency level is the reference at every
+corner (Design failures, section 3.9). At 200 uA that level also holds a rise
+of the closed offset loop near 500 kHz. The table gives both levels and the
+bandwidth at the five corners (``signoff sim signoff/channel.toml ac`` at
+commit 1e9bc4a, tia_pair extracted, the other blocks as schematics). The last
+column is the bandwidth against the 100 MHz value, as the ac bench read it
+before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 18 18 24
+
+   * - Corner
+     - Photocurrent
+     - 100 MHz (dBohm)
+     - Low-frequency level (dBohm)
+     - Bandwidth (GHz)
+     - Bandwidth against 100 MHz (GHz)
+   * - tt
+     - 0
+     - 67.03
+     - 67.58
+     - 9.07
+     - 9.45
+   * - tt
+     - 200 uA
+     - 67.03
+     - 67.86
+     - 8.86
+     - 9.44
+   * - ss_hot
+     - 0
+     - 66.35
+     - 66.84
+     - 7.18
+     - 7.44
+   * - ss_hot
+     - 200 uA
+     - 66.35
+     - 67.00
+     - 7.08
+     - 7.43
+   * - ss_cold
+     - 0
+     - 68.09
+     - 68.61
+     - 8.20
+     - 8.52
+   * - ss_cold
+     - 200 uA
+     - 68.09
+     - 68.87
+     - 8.03
+     - 8.51
+   * - ff_cold
+     - 0
+     - 67.55
+     - 68.17
+     - 11.43
+     - 11.99
+   * - ff_cold
+     - 200 uA
+     - 67.55
+     - 68.66
+     - 10.97
+     - 11.98
+   * - hbt_slow_hot
+     - 0
+     - 63.65
+     - 64.11
+     - 7.96
+     - 8.23
+   * - hbt_slow_hot
+     - 200 uA
+     - 63.65
+     - 64.32
+     - 7.83
+     - 8.22
+
+The input noise grows with the mean photocurrent. The specification's row
+judges it at 0 and 25 uA and the own row noise_200u at 200 uA, each at most
+1.6 uA at 85 C. At 500 uA it reaches 1.59 uA at hbt_slow_hot, and at 1 mA it
+lies at 1.78 to 1.88 uA, above that limit, where the photodiode's own shot
+noise of 1.58 uA is of the same size.
+
+.. include:: noise_table.rst
+
 6. Typical curves
 =================
 
@@ -316,8 +407,8 @@ PRBS31 and the overload records. ``make model`` runs the whole bench at tt.
 The photodiode's cathode is biased from outside the channel, and any ripple
 on it reaches IN through the 0.25 pF of the photodiode as a current of
 2 pi f C V, with nothing on chip to reject it. A ripple of 1 mV gives 0.16 uA
-at 100 MHz and 1.6 uA at 1 GHz, which is above the input noise of 0.9 uA
-(computed, not simulated). The cathode must therefore be fed through its own
+at 100 MHz and 1.6 uA at 1 GHz, which is above the dark input noise of 0.82
+to 0.93 uA (section 5; the ripple current is computed, not simulated). The cathode must therefore be fed through its own
 RC or LC filter, apart from VCC of the channel, to below about 0.5 mV of
 ripple up to 1 GHz. The benches tie the cathode to a clean VCC.
 
@@ -336,7 +427,8 @@ output in the netlists corresponds to about 100 um.
 The photodiode is off the die, so its bond wire sits in series with IN. The
 bondwire bench puts 0.3 nH between the photodiode model and IN
 (``signoff sim signoff/channel.toml bondwire``, 200 uA). The table gives the
-result against the ac bench of the sign-off run.
+result against the ac bench of the sign-off run. Both bandwidth columns are
+read against the 100 MHz transimpedance, as the bondwire bench reads them.
 
 .. list-table::
    :header-rows: 1
@@ -447,16 +539,20 @@ open again. A full-extinction swing closes the eye between 1 and 1.5 mApp
 
 The following are known and are not covered by a row.
 
-- The bandwidth stretch goal of 8 GHz is missed at ss_hot (7.43 GHz) and at
-  the crossing sf_hot (7.51 GHz, crossed run on the extracted pair). The
-  specification's 7 GHz holds everywhere.
+- The bandwidth stretch goal of 8 GHz is missed at ss_hot (7.08 GHz at
+  200 uA) and at hbt_slow_hot (7.83 GHz at 200 uA), against the
+  low-frequency level (section 5). At the crossing sf_hot it was 7.51 GHz
+  against the 100 MHz value (crossed run on the extracted pair), which has
+  not been rerun with the new reference. The specification's 7 GHz holds at
+  every corner of section 4.
 - The eye closes for a full-extinction swing between 1 and 1.5 mApp, and a
   2 mApp burst needs 64.4 ns of recovery at tt (section 9). Only tt has been
   run on the transistors.
-- The ac analysis of ngspice gives the self-heating of the output stages the
-  wrong sign. The ac bench shows a dip of up to 0.4 dB between 300 kHz and
-  100 MHz, which is a rise of about 0.4 dB in a transient (Design failures,
-  section 3.3). The model has a flat transfer there.
+- The ac analysis of ngspice gives the self-heating of the HBTs the wrong
+  sign. The ac bench shows a dip of up to 0.4 dB between 300 kHz and 100 MHz,
+  which is a rise in a transient, and it takes the reference of the bandwidth
+  from a transient lock-in at 1 MHz (Design failures, sections 3.3 and 3.9).
+  The model has a flat transfer there.
 - The offset at the crossing ff_hot_lv is not measured, because 5 of 40
   mismatch samples on the schematic and 7 of 40 on the extracted pair lose
   the operating point in ngspice (Design failures, section 3.6).

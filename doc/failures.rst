@@ -216,6 +216,59 @@ than the ten digits that the run's settings print. The deck now linearizes
 the output onto the 1 ps grid before it writes it, and the rerun gave the
 figures taken from the first run's data.
 
+3.8 Operating point of the noise bench at 85 C
+----------------------------------------------
+At tt, 85 C and 200 uA the operating point of the noise bench failed. The HBT
+model reported a NaN in its temperature limiting function at the first
+iteration, gmin and source stepping failed, and the transient operating point
+stopped with "timestep too small" (``signoff sim`` of the noise bench). Of the
+25 points of the five corners at 0, 25 uA, 200 uA, 500 uA and 1 mA and 85 C,
+only this one failed in scratch operating points from its run folder, and the
+same NaN appeared in the others before gmin stepping carried them. The
+harness starts the input at 0.82 V, its V_BE at 27 C, which lies 36 mV above
+the solution at tt and 85 C (0.784 V). The noise bench now starts the input at
+0.79 V, between the hot V_BE (0.778 to 0.795 V at 85 C) and the cold one (0.833
+to 0.877 V at 27 C and -20 C, where the model bench runs the same deck). All 25
+points converge with it, and so do tt at 27 C and ss_cold and ff_cold at -20 C
+at 0, 200 uA and 1 mA (scratch operating points), as do the 25 runs of the
+noise table (``make noise-table``).
+
+3.9 Low-frequency reference of the bandwidth
+--------------------------------------------
+The bandwidth was taken against the 100 MHz transimpedance, but with the sign
+of self-heating corrected (section 3.3) the channel's low-frequency
+transimpedance lies above it, so the -3 dB point read high. Transient lock-ins
+at tt and 200 uA with a 10 uA tone (scratch decks) located the thermal shelf.
+The table gives them against the ac analysis of the same circuit.
+
+======================  =============  ==============  ===========
+Frequency               ac (dBohm)     lock-in         difference
+======================  =============  ==============  ===========
+300 kHz                 67.04          67.95           0.91
+1 MHz                   66.96          67.84           0.88
+3 MHz                   66.77          67.62           0.85
+10 MHz                  66.74          67.51           0.77
+30 MHz                  66.88          67.32           0.44
+100 MHz                 67.03          67.10           0.07
+1 GHz                   66.99          66.98           -0.01
+======================  =============  ==============  ===========
+
+The difference is flat below about 3 MHz and falls off towards the thermal
+corner near 30 MHz (rth times cth of an npn13G2 is about 5 ns). A 2 uA tone
+gave the 1 MHz level within 0.02 dB, and reltol of 1e-5 did not change it.
+The ac bench now runs a 6 us transient with a 1 MHz tone of 10 uA before its
+ac analysis and reads two periods after 4 us, when the start-up tail of the
+offset loop has decayed. The offset loop is taken out as a first-order
+high-pass at the measured low cutoff, at most 0.03 dB at 1 MHz, and the
+bandwidth is read against the larger of this level and the 100 MHz value.
+The transient adds about 22 s of CPU time to a run. At 200 uA the closed
+offset loop itself raises the transfer near 500 kHz, by 0.15 dB at 1 MHz at
+ss_hot and 0.40 dB at ff_cold over the dark run, in the ac analysis as well.
+The lock-in keeps that rise in its level, so at 200 uA the bandwidth reads a
+little lower than the self-heating alone would make it. The worst bandwidth
+is 7.08 GHz at ss_hot and 200 uA, against 7.43 GHz with the 100 MHz
+reference (``signoff sim`` of the ac bench, tia_pair extracted).
+
 4. Offset loop and sinks
 ========================
 
