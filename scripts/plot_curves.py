@@ -32,7 +32,7 @@ NOISE_SLACK     = 0.001             # relative, the bench prints four digits
 WIDTH           = 800               # px
 HEIGHT          = 500               # px
 DPI             = 100
-STYLES          = {"0": "--", "25u": "-"}
+STYLES          = {"0": "--", "25u": "-", "200u": "-."}
 
 
 # ---------------------------------------------------------------- run folders
@@ -51,6 +51,15 @@ def printed(folder, row):
     with open(folder / "spec" / "values.csv", newline="") as stream:
         return {line["where"].replace(" ", "_").replace("=", "_"): float(line["value"])
                 for line in csv.DictReader(stream) if line["row"] == row}
+
+
+def logged(folder, bench, run, name):
+    """A figure that a run printed but no row reads, from its log."""
+    for line in (folder / "spec" / bench / run / "run.log").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    sys.exit(f"plot_curves: {run} of {bench} printed no {name}")
 
 
 def settings(run, corner):
@@ -100,10 +109,13 @@ def transimpedance(curves, out, title):
         printed_zt = printed(folder, "transimpedance")[run]
         printed_bandwidth = printed(folder, "bandwidth")[run]
 
-        # mid-band value and the last falling crossing 3 dB below it
+        # 100 MHz value, and the last falling crossing 3 dB below the bench's reference,
+        # the larger of that value and its transient lock-in level
         mid = np.interp(np.log10(100e6), np.log10(frequency), gain)
-        last = np.nonzero(gain >= mid - 3)[0][-1]
-        bandwidth = np.interp(mid - 3, gain[last + 1:last - 1:-1], frequency[last + 1:last - 1:-1])
+        reference = logged(folder, "ac", run, "zt_ref_dbohm")
+        last = np.nonzero(gain >= reference - 3)[0][-1]
+        bandwidth = np.interp(reference - 3, gain[last + 1:last - 1:-1],
+                              frequency[last + 1:last - 1:-1])
         check(f"{corner} transimpedance", mid, printed_zt, ZT_SLACK)
         check(f"{corner} bandwidth", bandwidth / 1e9, printed_bandwidth, BANDWIDTH_SLACK,
               relative=True)
@@ -125,7 +137,7 @@ def transimpedance(curves, out, title):
 def noise(curves, out, title):
     runs = {}
     for corner, folder in corner_folders(curves, "noise").items():
-        figures = printed(folder, "noise")
+        figures = {**printed(folder, "noise"), **printed(folder, "noise_200u")}
         for path in sorted((folder / "spec" / "noise").glob("*/noise.txt")):
             run = path.parent.name
             rms = rms_file(path, *NOISE_BAND) * 1e6
