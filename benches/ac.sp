@@ -4,23 +4,25 @@
 .include benches/harness.inc
 
 ipd     vcc  pda  dc {iavg} ac 1
-ilock   vcc  pda  dc 0 sin(0 10u 1meg)    $ lock-in tone of the transient, off in the ac run
+ilock   vcc  pda  dc 0 sin(0 10u 3meg)    $ lock-in tone of the transient, off in the ac run
 ven     enx  0    {vdd}
 xdut    in outp outn iref en vcc 0 channel
 
 .control
 set num_threads=1
 
-* low-frequency level from a transient lock-in at 1 MHz
+* low-frequency level from a transient lock-in at 3 MHz
 * The ac analysis gives the HBT self-heating term the wrong sign, so the level
-* below the thermal corner (about 30 MHz) is taken from a transient. Two periods
-* are read after 4 us, when the offset loop's start-up tail has decayed.
-tran 10n 6u 0 10n
+* below the thermal corner (about 30 MHz) is taken from a transient. The tone
+* sits a decade below that corner and above the rise that the offset loop adds
+* near 500 kHz at 200 uA. Six periods are read after 2 us, when the loop's
+* start-up tail has decayed.
+tran 10n 4u 0 10n
 let vd         = v(outp)-v(outn)
-let in_phase   = vd*sin(2*pi*1e6*time)
-let quadrature = vd*cos(2*pi*1e6*time)
-meas tran lock_sin integ in_phase from=4u to=6u
-meas tran lock_cos integ quadrature from=4u to=6u
+let in_phase   = vd*sin(2*pi*3e6*time)
+let quadrature = vd*cos(2*pi*3e6*time)
+meas tran lock_sin integ in_phase from=2u to=4u
+meas tran lock_cos integ quadrature from=2u to=4u
 let zt_lock = sqrt(lock_sin^2+lock_cos^2)/(1u*10u)
 
 ac dec 40 1e3 50e9
@@ -33,8 +35,8 @@ let limit_mid = zt_mid - 3
 meas ac f_low when ztdb=limit_mid rise=1
 
 * reference: the larger of the 100 MHz value and the lock-in level, the latter
-* with the offset loop's first-order high-pass at 1 MHz taken out
-let high_pass = 1/sqrt(1+(f_low/1e6)^2)
+* with the offset loop's first-order high-pass at 3 MHz taken out
+let high_pass = 1/sqrt(1+(f_low/3e6)^2)
 let zt_low    = db(tran1.zt_lock/high_pass)
 let zt_ref    = zt_mid
 if zt_low > zt_mid
