@@ -192,20 +192,18 @@ The output common mode does not move with the photocurrent (0, 200 uA and
 differential output and the driver's loads set the common mode.
 
 The -3 dB bandwidth is read against the larger of the transimpedance at
-100 MHz and the low-frequency level, which a transient lock-in at 1 MHz gives.
+100 MHz and the low-frequency level, which a transient lock-in at 3 MHz gives.
 The ac analysis of ngspice takes the self-heating of the HBTs with the wrong
-sign, and in the transient the low-frequency level lies 0.46 to 1.11 dB above
-the 100 MHz value, so the low-frequency level is the reference at every
-corner (Design failures, section 3.9). At 200 uA that level also holds a rise
-of the closed offset loop near 500 kHz. The table gives both levels and the
-bandwidth at the five corners (``signoff sim signoff/channel.toml ac`` at
-commit 1e9bc4a, tia_pair extracted, the other blocks as schematics). The last
-column is the bandwidth against the 100 MHz value, as the ac bench read it
-before.
+sign, and in the transient the low-frequency level lies 0.44 to 0.71 dB above
+the 100 MHz value, so that level is the reference at every corner (Design
+failures, section 3.9). The table gives both levels and the bandwidth at the
+five corners (``signoff sim signoff/channel.toml ac`` at commit 600f673,
+tia_pair extracted, the other blocks as schematics). The last column is the
+bandwidth against the 100 MHz value, as the bench read it before.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 10 18 18 24
+   :widths: 16 14 14 18 14 24
 
    * - Corner
      - Photocurrent
@@ -216,62 +214,62 @@ before.
    * - tt
      - 0
      - 67.03
-     - 67.58
-     - 9.07
+     - 67.56
+     - 9.08
      - 9.45
    * - tt
      - 200 uA
      - 67.03
-     - 67.86
-     - 8.86
+     - 67.62
+     - 9.03
      - 9.44
    * - ss_hot
      - 0
      - 66.35
-     - 66.84
+     - 66.83
      - 7.18
      - 7.44
    * - ss_hot
      - 200 uA
      - 66.35
-     - 67.00
-     - 7.08
+     - 66.86
+     - 7.16
      - 7.43
    * - ss_cold
      - 0
      - 68.09
-     - 68.61
+     - 68.60
      - 8.20
      - 8.52
    * - ss_cold
      - 200 uA
      - 68.09
-     - 68.87
-     - 8.03
+     - 68.65
+     - 8.16
      - 8.51
    * - ff_cold
      - 0
      - 67.55
-     - 68.17
-     - 11.43
+     - 68.14
+     - 11.46
      - 11.99
    * - ff_cold
      - 200 uA
      - 67.55
-     - 68.66
-     - 10.97
+     - 68.25
+     - 11.35
      - 11.98
    * - hbt_slow_hot
      - 0
      - 63.65
-     - 64.11
-     - 7.96
+     - 64.10
+     - 7.97
      - 8.23
    * - hbt_slow_hot
      - 200 uA
      - 63.65
-     - 64.32
-     - 7.83
+     - 64.14
+     - 7.93
      - 8.22
 
 The input noise grows with the mean photocurrent. The specification's row
@@ -539,8 +537,8 @@ open again. A full-extinction swing closes the eye between 1 and 1.5 mApp
 
 The following are known and are not covered by a row.
 
-- The bandwidth stretch goal of 8 GHz is missed at ss_hot (7.08 GHz at
-  200 uA) and at hbt_slow_hot (7.83 GHz at 200 uA), against the
+- The bandwidth stretch goal of 8 GHz is missed at ss_hot (7.16 GHz at
+  200 uA) and at hbt_slow_hot (7.93 GHz at 200 uA), against the
   low-frequency level (section 5). At the crossing sf_hot it was 7.51 GHz
   against the 100 MHz value (crossed run on the extracted pair), which has
   not been rerun with the new reference. The specification's 7 GHz holds at
@@ -551,7 +549,7 @@ The following are known and are not covered by a row.
 - The ac analysis of ngspice gives the self-heating of the HBTs the wrong
   sign. The ac bench shows a dip of up to 0.4 dB between 300 kHz and 100 MHz,
   which is a rise in a transient, and it takes the reference of the bandwidth
-  from a transient lock-in at 1 MHz (Design failures, sections 3.3 and 3.9).
+  from a transient lock-in at 3 MHz (Design failures, sections 3.3 and 3.9).
   The model has a flat transfer there.
 - The offset at the crossing ff_hot_lv is not measured, because 5 of 40
   mismatch samples on the schematic and 7 of 40 on the extracted pair lose

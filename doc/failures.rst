@@ -242,7 +242,7 @@ at tt and 200 uA with a 10 uA tone (scratch decks) located the thermal shelf.
 The table gives them against the ac analysis of the same circuit.
 
 ======================  =============  ==============  ===========
-Frequency               ac (dBohm)     lock-in         difference
+Frequency               ac (dBohm)     lock-in (dBohm) difference (dB)
 ======================  =============  ==============  ===========
 300 kHz                 67.04          67.95           0.91
 1 MHz                   66.96          67.84           0.88
@@ -256,17 +256,20 @@ Frequency               ac (dBohm)     lock-in         difference
 The difference is flat below about 3 MHz and falls off towards the thermal
 corner near 30 MHz (rth times cth of an npn13G2 is about 5 ns). A 2 uA tone
 gave the 1 MHz level within 0.02 dB, and reltol of 1e-5 did not change it.
-The ac bench now runs a 6 us transient with a 1 MHz tone of 10 uA before its
-ac analysis and reads two periods after 4 us, when the start-up tail of the
-offset loop has decayed. The offset loop is taken out as a first-order
-high-pass at the measured low cutoff, at most 0.03 dB at 1 MHz, and the
-bandwidth is read against the larger of this level and the 100 MHz value.
-The transient adds about 22 s of CPU time to a run. At 200 uA the closed
-offset loop itself raises the transfer near 500 kHz, by 0.15 dB at 1 MHz at
-ss_hot and 0.40 dB at ff_cold over the dark run, in the ac analysis as well.
-The lock-in keeps that rise in its level, so at 200 uA the bandwidth reads a
-little lower than the self-heating alone would make it. The worst bandwidth
-is 7.08 GHz at ss_hot and 200 uA, against 7.43 GHz with the 100 MHz
+A first bench version locked in at 1 MHz. At 200 uA, however, the closed
+offset loop raises the transfer near 500 kHz, by 0.15 dB at 1 MHz at ss_hot
+and 0.40 dB at ff_cold over the dark run, in the ac analysis as well, and the
+1 MHz level carried that rise into the reference (7.08 GHz at ss_hot). In the
+dark, the level at ss_hot moved by 0.01 dB from 1 to 3 MHz, so the tone now
+sits at 3 MHz, where the loop's rise over the dark level is 0.03 dB at
+ss_hot and 0.11 dB at ff_cold. The ac bench runs a 4 us
+transient with a 3 MHz tone of 10 uA before its ac analysis and reads six
+periods after 2 us, when the start-up tail of the offset loop has decayed. A
+5 ns step or a window from 4 to 6 us moved the level by 0.001 dB. The offset
+loop is taken out as a first-order high-pass at the measured low cutoff, and
+the bandwidth is read against the larger of this level and the 100 MHz
+value. The transient adds about 10 s of CPU time to a run. The worst
+bandwidth is 7.16 GHz at ss_hot and 200 uA, against 7.43 GHz with the 100 MHz
 reference (``signoff sim`` of the ac bench, tia_pair extracted).
 
 4. Offset loop and sinks
