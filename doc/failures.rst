@@ -241,17 +241,17 @@ transimpedance lies above it, so the -3 dB point read high. Transient lock-ins
 at tt and 200 uA with a 10 uA tone (scratch decks) located the thermal shelf.
 The table gives them against the ac analysis of the same circuit.
 
-======================  =============  ==============  ===========
-Frequency               ac (dBohm)     lock-in (dBohm) difference (dB)
-======================  =============  ==============  ===========
-300 kHz                 67.04          67.95           0.91
-1 MHz                   66.96          67.84           0.88
-3 MHz                   66.77          67.62           0.85
-10 MHz                  66.74          67.51           0.77
-30 MHz                  66.88          67.32           0.44
-100 MHz                 67.03          67.10           0.07
-1 GHz                   66.99          66.98           -0.01
-======================  =============  ==============  ===========
+============  ============  =================  ================
+Frequency     ac (dBohm)    lock-in (dBohm)    difference (dB)
+============  ============  =================  ================
+300 kHz       67.04         67.95              0.91
+1 MHz         66.96         67.84              0.88
+3 MHz         66.77         67.62              0.85
+10 MHz        66.74         67.51              0.77
+30 MHz        66.88         67.32              0.44
+100 MHz       67.03         67.10              0.07
+1 GHz         66.99         66.98              -0.01
+============  ============  =================  ================
 
 The difference is flat below about 3 MHz and falls off towards the thermal
 corner near 30 MHz (rth times cth of an npn13G2 is about 5 ns). A 2 uA tone
