@@ -89,14 +89,16 @@ overload: deps netlist layout
 	signoff sim signoff/channel.toml overload --corner tt -j 2
 	@cat build/signoff/channel.sim.overload/spec/overload/tt/post.log
 
-# the model bench at tt: block runs, fit, PRBS31 and overload records
+# the model bench at tt: block runs, fit and the model's own bandwidth
 model: deps netlist layout
 	signoff sim signoff/channel.toml model --corner tt -j 2
 
-# pictures of the model's PRBS31 eye and of both overload records at tt,
-# from the runs of make model and make overload
-records: deps
-	$(PYTHON) scripts/plot_records.py --model build/signoff/channel.sim.model/spec/model/tt \
+# the model's PRBS31 and overload records at tt, and their pictures beside
+# the transistors' overload record of make overload
+records: deps netlist layout
+	signoff sim signoff/channel.toml model_records --corner tt -j 2
+	$(PYTHON) scripts/plot_records.py \
+	    --model build/signoff/channel.sim.model_records/spec/model_records/tt \
 	    --transistors build/signoff/channel.sim.overload/spec/overload/tt/overload.txt
 
 sweep: deps netlist
@@ -114,7 +116,8 @@ signoff: netlist layout $(NEIGHBOURS)
 # the datasheet's generated tables, from the last signoff run of the channel
 datasheet:
 	$(PYTHON) scripts/datasheet.py build/signoff/channel/spec/values.csv \
-	    --run "the signoff run of signoff/channel.toml" --model build/signoff/channel/spec/model
+	    --run "the signoff run of signoff/channel.toml" --model build/signoff/channel/spec/model \
+	    --records build/signoff/channel/spec/model_records
 
 check: netlist test signoff
 	@echo "---------------- signoff/pending"

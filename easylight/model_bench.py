@@ -1,7 +1,8 @@
 # =============================================================================
-# model_bench.py   block runs, fit and records of the channel model
+# model_bench.py   fit, own bandwidth and records of the channel model
 # =============================================================================
 
+import argparse
 import os
 import re
 import subprocess
@@ -24,6 +25,7 @@ SOURCES  = [ROOT / "model" / "tia_model.sv", ROOT / "model" / "record_tb.sv"]
 I_MEAN   = 200e-6     # A, mean of the PRBS31 record and of the block runs
 SAMPLES  = 40         # mismatch samples of the offset deck, seeds 1 to 40
 MISMATCH = ("mos_", "res_", "cap_", "hbt_")
+PARTS    = ("bandwidth", "records")
 FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # Overload behaviour that no block run gives. Fitted once at tt against the
@@ -129,26 +131,23 @@ def real(value):
     return f"{value:.9e}"
 
 
-# ---------------------------------------------------------------- bench
+# ---------------------------------------------------------------- fit
 
-def run(folder, header, netlist, figures):
-    """Fill figures as the runs complete, so a failure still shows the earlier ones."""
+def fit(folder, header, netlist, figures, statistics):
+    """Fit the model at the corner; returns its parameters and the rms input
+    noise. Noise and offset are run only with statistics, and are zero
+    otherwise."""
     params = {"iavg": real(I_MEAN)}
 
-    def deck(name, extra=None, header_text=None, run_name=None):
-        use_header = header
-        if header_text is not None:
-            use_header = folder / f"{run_name}.header.spice"
-            use_header.write_text(header_text)
-        return ngspice(run_name or name,
-                       compose(DECKS / f"{name}.sp", use_header, netlist, {**params, **(extra or {})}),
-                       folder)
+    def deck(name, extra=None):
+        return ngspice(name, compose(DECKS / f"{name}.sp", header, netlist,
+                                     {**params, **(extra or {})}), folder)
 
     # whole channel: levels and the transistors' transfer
     levels = deck("channel")
     vsink, = need(levels, ["vsink_v"], "channel")
     f_channel, h_channel = model.load_response(folder / "channel_ac.txt")
-    bw_transistors = model.bandwidth(f_channel, np.abs(h_channel))
+    figures["bw_transistors_ghz"] = model.bandwidth(f_channel, np.abs(h_channel)) / 1e9
     f_low = low_cutoff(f_channel, np.abs(h_channel))
 
     # blocks, each with its next stage as load
@@ -164,10 +163,32 @@ def run(folder, header, netlist, figures):
     _, v_high, v_low = model.fit_limits(current, volts, poles.zt)
     stage = model.input_range(current, volts, node)
 
+    figures.update({
+        "zt_dbohm":      20 * np.log10(poles.zt),
+        "f_natural_ghz": poles.f_natural / 1e9,
+        "damping":       poles.damping,
+        "fit_error_db":  poles.rms_error_db,
+        "f_low_khz":     f_low / 1e3,
+        "v_high_mv":     v_high * 1e3,
+        "v_low_mv":      v_low * 1e3,
+        "i_pos_ua":      stage.positive * 1e6,
+        "i_neg_ua":      stage.negative * 1e6,
+        "v_in_high_mv":  stage.node_high * 1e3,
+        "v_in_low_mv":   stage.node_low * 1e3,
+    })
+    fitted = {
+        "ZT_OHM": poles.zt, "F_NATURAL_HZ": poles.f_natural, "DAMPING": poles.damping,
+        "F_LOW_HZ": f_low, "OFFSET_A": 0.0, "V_HIGH": v_high, "V_LOW": v_low,
+        "I_POS_A": stage.positive, "I_NEG_A": stage.negative,
+        "V_IN_HIGH": stage.node_high, "V_IN_LOW": stage.node_low, **OVERLOAD_FIT,
+    }
+    if not statistics:
+        return fitted, 0.0
+
     # noise at the corner, integrated as the noise row does
-    deck_noise = compose(ROOT / "benches" / "noise.sp", header, netlist, params)
-    ngspice("noise", deck_noise, folder)
+    ngspice("noise", compose(ROOT / "benches" / "noise.sp", header, netlist, params), folder)
     noise_rms = noise_extractor.rms_file(folder / "noise.txt")
+    figures["noise_ua"] = noise_rms * 1e6
 
     # offset: the offset deck on the seeded mismatch samples
     offsets = []
@@ -178,40 +199,37 @@ def run(folder, header, netlist, figures):
                                                     sample_header, netlist, params), folder)
         offsets.append(need(result, ["offset_ua"], f"offset_{seed}")[0] * 1e-6)
     offset = model.offset_bound(offsets)
+    figures["offset_ua"] = offset * 1e6
 
-    figures.update({
-        "bw_transistors_ghz": bw_transistors / 1e9,
-        "zt_dbohm":           20 * np.log10(poles.zt),
-        "f_natural_ghz":      poles.f_natural / 1e9,
-        "damping":            poles.damping,
-        "fit_error_db":       poles.rms_error_db,
-        "f_low_khz":          f_low / 1e3,
-        "v_high_mv":          v_high * 1e3,
-        "v_low_mv":           v_low * 1e3,
-        "i_pos_ua":           stage.positive * 1e6,
-        "i_neg_ua":           stage.negative * 1e6,
-        "v_in_high_mv":       stage.node_high * 1e3,
-        "v_in_low_mv":        stage.node_low * 1e3,
-        "noise_ua":           noise_rms * 1e6,
-        "offset_ua":          offset * 1e6,
-    })
-    fitted = {
-        "ZT_OHM": poles.zt, "F_NATURAL_HZ": poles.f_natural, "DAMPING": poles.damping,
-        "F_LOW_HZ": f_low, "OFFSET_A": offset, "V_HIGH": v_high, "V_LOW": v_low,
-        "I_POS_A": stage.positive, "I_NEG_A": stage.negative,
-        "V_IN_HIGH": stage.node_high, "V_IN_LOW": stage.node_low, **OVERLOAD_FIT,
-    }
+    return {**fitted, "OFFSET_A": offset}, noise_rms
 
-    # model bandwidth from a small step, noise off
-    _, quiet = icarus("step", folder, {**{k: real(v) for k, v in fitted.items()},
-                                       "RECORD": 0, "WRITE_EVERY": 1, "I_MEAN_A": real(I_MEAN)})
+
+def parameters(fitted):
+    return {name: real(value) for name, value in fitted.items()}
+
+
+# ---------------------------------------------------------------- own bandwidth
+
+def bandwidth(folder, fitted, figures):
+    """The model's bandwidth from a small step against the transistors' from
+    the fit's channel run. The step runs without noise and offset, as that
+    run has no mismatch."""
+    _, quiet = icarus("step", folder, {**parameters(fitted), "RECORD": 0, "WRITE_EVERY": 1,
+                                       "I_MEAN_A": real(I_MEAN)})
     _, step = read_wrdata(quiet)
     bw_model = model.step_bandwidth(step[:, 0], step[:, 1])
+    bw_transistors = figures["bw_transistors_ghz"] * 1e9
     figures["bw_model_ghz"] = bw_model / 1e9
     figures["bw_error_pct"] = abs(bw_model - bw_transistors) / bw_transistors * 100
 
-    # PRBS31 record, 2^16 bits, 50 uApp about 200 uA, with noise
-    noisy, quiet = icarus("prbs31", folder, {**{k: real(v) for k, v in fitted.items()},
+
+# ---------------------------------------------------------------- records
+
+def records(folder, fitted, noise_rms, figures):
+    """PRBS31 record with noise and offset, and the overload record."""
+
+    # PRBS31 record, 2^16 bits, 50 uApp about 200 uA
+    noisy, quiet = icarus("prbs31", folder, {**parameters(fitted),
                                              "RECORD": 1, "NOISE_RMS_A": real(noise_rms),
                                              "LENGTH": prbs.TAPS["prbs31"][0],
                                              "TAP": prbs.TAPS["prbs31"][1],
@@ -231,8 +249,9 @@ def run(folder, header, netlist, figures):
         "BITS": record.bits, "LEAD_BITS": record.lead_bits, "BURST_BITS": record.burst_bits,
         "UI_S": real(record.ui), "EDGE_S": real(record.edge), "I_MEAN_A": real(record.mean),
         "I_PP_A": real(record.swing), "I_BURST_PP_A": real(record.burst_swing)}
-    for name, offset_a, suffix in (("overload", offset, ""), ("overload_nominal", 0.0, "_nominal")):
-        _, quiet = icarus(name, folder, {**{k: real(v) for k, v in fitted.items()}, **overload,
+    for name, offset_a, suffix in (("overload", fitted["OFFSET_A"], ""),
+                                   ("overload_nominal", 0.0, "_nominal")):
+        _, quiet = icarus(name, folder, {**parameters(fitted), **overload,
                                          "OFFSET_A": real(offset_a)})
         result = overload_extractor.measure_file(quiet)
         figures[f"overload{suffix}_eye_mv"] = result.eye_height * 1e3
@@ -241,6 +260,15 @@ def run(folder, header, netlist, figures):
         figures[f"recovery{suffix}_ns"] = result.recovery * 1e9
         figures[f"overload{suffix}_tail_eye_mv"] = result.tail_height * 1e3
 
+
+def run(part, folder, header, netlist, figures):
+    """Fill figures as the runs complete, so a failure still shows the earlier ones."""
+    if part == "bandwidth":
+        fitted, _ = fit(folder, header, netlist, figures, statistics=False)
+        bandwidth(folder, fitted, figures)
+    else:
+        fitted, noise_rms = fit(folder, header, netlist, figures, statistics=True)
+        records(folder, fitted, noise_rms, figures)
 
 
 def low_cutoff(frequency, magnitude):
@@ -251,25 +279,29 @@ def low_cutoff(frequency, magnitude):
 
 # ---------------------------------------------------------------- command line
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m easylight.model_bench")
+    parser.add_argument("part", choices=PARTS)
+    args = parser.parse_args(argv)
+
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
-        print(f"model: environment variable {missing} is not set", file=sys.stderr)
+        print(f"{args.part}: environment variable {missing} is not set", file=sys.stderr)
         return 1
 
     figures, failure = {}, None
     try:
-        run(folder, header, netlist, figures)
+        run(args.part, folder, header, netlist, figures)
     except (BenchError, ExtractionError) as error:
         failure = error
 
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     if failure is not None:
-        print(f"model: {failure}", file=sys.stderr)
+        print(f"{args.part}: {failure}", file=sys.stderr)
         return 1
     return 0
 

@@ -39,7 +39,7 @@ def crossed_corners():
 
 # The overload record runs for about half an hour at tt and no row reads it,
 # so the crossed runs leave it out.
-SKIPPED = ("model", "overload")
+SKIPPED = ("model", "model_records", "overload")
 
 
 def bench_names():

@@ -80,7 +80,7 @@ def draw_overload(transistors, model, out, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/plot_records.py")
-    parser.add_argument("--model", required=True, help="run folder of the model bench")
+    parser.add_argument("--model", required=True, help="run folder of the model_records bench")
     parser.add_argument("--transistors", required=True, help="overload.txt of the overload bench")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
@@ -93,7 +93,7 @@ def main(argv=None):
         draw_overload(args.transistors, model / "overload_quiet.txt",
                       ROOT / "doc" / "overload_record.png",
                       f"overload record at {args.corner}: transistors (make overload) "
-                      f"and model (model bench, offset included)")
+                      f"and model (model_records bench, offset included)")
     except ExtractionError as error:
         print(f"plot_records: {error}", file=sys.stderr)
         return 1

@@ -73,11 +73,18 @@ deck    = "benches/overload.sp"
 post    = "python3 -m easylight.overload $SIGNOFF_DIR/overload.txt"
 minutes = 90
 
-# The model bench runs the blocks and the channel on transistors, fits the
-# real-number model to them and runs its records in Icarus.
+# The model benches run the blocks and the channel on transistors and fit the
+# real-number model to them. The first judges the model's bandwidth alone, so
+# that a fault on it reruns no record; the second fits again with noise and
+# offset and runs the records in Icarus.
 [[bench]]
-name       = "model"
-command    = "python3 -m easylight.model_bench"
+name    = "model"
+command = "python3 -m easylight.model_bench bandwidth"
+cell    = ["tia_pair", "postamp", "driver", "offset_loop", "bias"]
+
+[[bench]]
+name       = "model_records"
+command    = "python3 -m easylight.model_bench records"
 cell       = ["tia_pair", "postamp", "driver", "offset_loop", "bias"]
 as_printed = ["overload_eye_mv"]
 
