@@ -26,6 +26,7 @@ I_MEAN   = 200e-6     # A, mean of the PRBS31 record and of the block runs
 SAMPLES  = 40         # mismatch samples of the offset deck, seeds 1 to 40
 MISMATCH = ("mos_", "res_", "cap_", "hbt_")
 PARTS    = ("bandwidth", "records")
+HELD     = 1e-6       # integrator over output swing at 1 kHz, most for a held loop
 FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # Overload behaviour that no block run gives. Fitted once at tt against the
@@ -143,15 +144,17 @@ def fit(folder, header, netlist, figures, statistics):
         return ngspice(name, compose(DECKS / f"{name}.sp", header, netlist,
                                      {**params, **(extra or {})}), folder)
 
-    # whole channel: levels and the transistors' transfer
-    levels = deck("channel")
-    vsink, = need(levels, ["vsink_v"], "channel")
+    # whole channel: the transistors' transfer
+    deck("channel")
     f_channel, h_channel = model.load_response(folder / "channel_ac.txt")
     figures["bw_transistors_ghz"] = model.bandwidth(f_channel, np.abs(h_channel)) / 1e9
     f_low = low_cutoff(f_channel, np.abs(h_channel))
 
-    # blocks, each with its next stage as load
-    deck("blocks", {"vsink_v": real(vsink)})
+    # blocks, each with its next stage as load and the loop held at its integrator
+    held, = need(deck("blocks"), ["held_ratio"], "blocks")
+    if not held < HELD:
+        raise BenchError(f"blocks: the integrator moves by {held:.3g} of the output at 1 kHz, "
+                         f"so the offset loop is not held")
     f, h = model.product([model.load_response(folder / f"{block}_ac.txt")
                           for block in ("tia", "postamp", "driver")])
     poles = model.fit_pole_pair(f, h)

@@ -3,18 +3,28 @@
 .include netlist/channel.sp
 .include benches/harness.inc
 
-* The offset loop's output is held at its level at the mean, which opens the
-* loop and keeps every block at its operating point.
 ipd     vcc  pda  dc {iavg} ac 1
 ven     enx  0    {vdd}
-vsink   vs   0    {vsink_v}
-xdut    in outp outn iref en vcc 0 e e er er vs vs ref ref channel_open
+xdut    in outp outn iref en vcc 0 e e er er vsink vsink ref ref channel_open
+
+* The offset loop is held at its integrator, so the sink follower stays
+* between the loop and the sinks. The node name reaches the integrator node
+* inside xdut, where no port does. 1 F leaves the loop closed at DC, so every
+* block sits at the channel's operating point at the mean, and moves the
+* loop's corner below 1 uHz.
+chold   xdut.xloop.vint 0 1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 100 1e3 50e9
+
+* The hold is checked at the lowest frequency, where a capacitor left off
+* the node would let the loop cancel the output.
+let held = abs(v(xdut.xloop.vint))/abs(v(outp)-v(outn))
+let held_ratio = held[0]
+echo "held_ratio = $&held_ratio"
 
 * each block's transfer, from its input to its output
 let tia_in  = v(xdut.xs)-v(xdut.xr)

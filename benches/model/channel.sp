@@ -1,4 +1,4 @@
-* channel.sp - model bench: operating points and transfer of the whole channel
+* channel.sp - model bench: transfer of the whole channel
 * ---------------------------------------------------------------------------
 .include netlist/channel.sp
 .include benches/harness.inc
@@ -11,13 +11,6 @@ xdut    in outp outn iref en vcc 0 channel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* sink drive at the record's mean, for the block runs
-op
-let vsink_v = v(xdut.vsink)
-echo "vsink_v = $&vsink_v"
-
-* transfer of the transistors
 ac dec 100 1e3 50e9
 let zt_re = real(v(outp)-v(outn))
 let zt_im = imag(v(outp)-v(outn))
