@@ -215,8 +215,8 @@ at the corner with the smallest eye (``make plots``, eye bench).
 .. image:: eye_worst.png
 
 The eye of the model's 2^16-bit PRBS31 record at tt, with the model's noise
-and its offset of mean plus 3 sigma, is shown below (``make model`` and
-``make records``, model only).
+and its offset of mean plus 3 sigma, is shown below (``make records``, model
+only).
 
 .. image:: model_prbs31_eye.png
 
@@ -260,14 +260,20 @@ order in which they run, are these.
 7.2 Parameters
 --------------
 
-The model bench (``python3 -m easylight.model_bench``, run by signoff as the
-command bench model at every corner) fits the parameters to runs of the
-extracted pair and the schematic blocks at the same corner:
+Two command benches of signoff fit the parameters to runs of the extracted
+pair and the schematic blocks at every corner, with
+``python3 -m easylight.model_bench``. The bench model fits the model and
+judges its own bandwidth (section 7.3). The bench model_records fits it
+again, adds the noise and the offset, and runs the PRBS31 and overload
+records. The two share no results, so a fault that only moves the bandwidth
+reruns the first alone. The parameters come from these runs:
 
 - ZT_OHM, F_NATURAL_HZ and DAMPING are fitted in dB to the product of the
   transfers of tia_pair, postamp and driver, each taken with the real next
-  stage as its load, from 100 MHz to the 6 dB point (benches/model/blocks.sp,
-  with the offset loop held at its level at 200 uA);
+  stage as its load, from 100 MHz to the 6 dB point (benches/model/blocks.sp).
+  The run holds the integrator node of the offset loop with 1 F, so the loop
+  stays closed at DC and every block sits at its operating point at 200 uA,
+  while the sink follower stays between the loop and the sinks;
 - F_LOW_HZ is the low -3 dB corner of the whole channel at 200 uA
   (benches/model/channel.sp);
 - V_HIGH, V_LOW and the input stage range come from the transfer of the
@@ -278,6 +284,9 @@ extracted pair and the schematic blocks at the same corner:
   4.498 uA at tt, to the printed digits);
 - NOISE_RMS_A is the noise bench at the corner's own temperature and 200 uA,
   integrated from 1 MHz to 7.77 GHz as the noise row does.
+
+OFFSET_A and NOISE_RMS_A are run by the bench model_records only. The bench
+model leaves both at zero.
 
 C_IN_F (0.5 pF), DROOP_RATE (6 mA/us), DROOP_TAU_S (50 ns), MEMORY_A (0.4 mA)
 and MEMORY_TAU_S (0.5 ns) have no block run. They were fitted once at tt to
@@ -290,11 +299,14 @@ the transistors' overload record (section 9) and are used at every corner.
 
 The row model_bandwidth compares the model's -3 dB bandwidth, taken from its
 response to a 1 uA step, with that of the channel's ac run at the same corner.
-The difference is at most 0.39 % (hbt_slow_hot). A two-pole fit cannot follow
-the slow dip of the transfer below 100 MHz (section 10), and the model's
-transfer is flat there. The record testbench writes every fifth step; on the
-tt record this moves the eye height by 0.08 mV and the jitter by 0.1 ps
-against writing every step (scratch run of the testbench).
+The step runs without noise and offset, because the ac run has no mismatch.
+The difference is at most 0.39 % (hbt_slow_hot) in the runs of the table in
+section 7.2, made with the extracted pair and the model fitted to it. A
+two-pole fit cannot follow the slow dip of the transfer below 100 MHz
+(section 10), and the model's transfer is flat there. The record testbench
+writes every fifth step; on the tt record this moves the eye height by
+0.08 mV and the jitter by 0.1 ps against writing every step (scratch run of
+the testbench).
 
 7.4 Use
 -------
@@ -305,7 +317,9 @@ step period (STEP_S). Each rising edge takes the input as held over the step
 before it, so the record testbench sets the input to its value at the middle
 of each step, half a step before the edge, and takes the parameters as
 ``-P`` overrides of its own. model/record_tb.sv shows its use and runs the step, the
-PRBS31 and the overload records. ``make model`` runs the whole bench at tt.
+PRBS31 and the overload records. ``make model`` runs the bench model at tt,
+and ``make records`` runs the bench model_records at tt and draws the
+pictures of section 6.
 
 8. Application notes
 ====================
@@ -387,8 +401,8 @@ at 50 uApp. Its figures are the eye height and jitter of the burst, the burst
 bits on the wrong side of 0 V, and the recovery time, from the end of the
 burst until every bit keeps 15 mV on its side of 0 V (half the specification's
 30 mV eye). The transistors run it at tt (``make overload``, 27 min); the
-model runs it at every corner in the model bench, with the offset of mean
-plus 3 sigma (section 7.2).
+model runs it at every corner in the bench model_records, with the offset of
+mean plus 3 sigma (section 7.2).
 
 The table compares the two at tt. The transistors run without mismatch, so
 the model is shown both without its offset and with it.

@@ -479,3 +479,27 @@ The step of the record testbench came out 2001 fs for 2000 fs and stretched a
 PRBS31 record by 3.3 ns, because a cast from real to integer in SystemVerilog
 rounds, and 0.5 had been added before it. The step and the step count are now
 taken with $floor.
+
+8.4 Model bandwidth taken with the offset
+-----------------------------------------
+The model's step ran with the offset of mean plus 3 sigma, 4.5 uA at tt, so
+the step sat about 10 mV up the output limiter's tanh, whose curvature bent
+it. The model's bandwidth read 0.5 MHz lower than without the offset, and the
+difference to the transistors 0.294 % instead of 0.289 % at tt (runs of the
+model bench before and after the split, extracted pair). The transistors'
+ac run has no mismatch, so the step now runs without offset, and the bench
+model needs neither the 40 offset samples nor the noise run.
+
+8.5 Sink drive held by a source in the block runs
+-------------------------------------------------
+The block runs held the node between offset_loop and tia_pair with an ideal
+voltage source, which took the sink follower and its output impedance out of
+the block transfers. They now hold the loop's integrator node with 1 F, so
+that the follower drives the sinks as in the channel. The tia_pair transfer
+moved by at most 0.0005 dB from 100 MHz to 20 GHz and 0.0024 dB near 35 MHz,
+and the model's bandwidth by 0.1 MHz at tt and ss_hot (bench model, extracted
+pair). No port reaches the integrator node, so the capacitor names it by its
+flattened path, xdut.xloop.vint. A capacitor on a misspelt path floats
+silently under rshunt, and a scratch run with one gave the integrator 9.3
+times the output swing at 1 kHz. The bench therefore stops when the
+integrator moves by more than 1e-6 of the output there.

@@ -75,7 +75,7 @@ minutes = 90
 
 # The model benches run the blocks and the channel on transistors and fit the
 # real-number model to them. The first judges the model's bandwidth alone, so
-# that a fault on it reruns no record; the second fits again with noise and
+# that a fault on it reruns no record. The second fits again with noise and
 # offset and runs the records in Icarus.
 [[bench]]
 name    = "model"

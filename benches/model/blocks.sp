@@ -11,7 +11,7 @@ xdut    in outp outn iref en vcc 0 e e er er vsink vsink ref ref channel_open
 * between the loop and the sinks. The node name reaches the integrator node
 * inside xdut, where no port does. 1 F leaves the loop closed at DC, so every
 * block sits at the channel's operating point at the mean, and moves the
-* loop's corner below 1 uHz.
+* loop's corner from tens of kilohertz to a few microhertz.
 chold   xdut.xloop.vint 0 1
 
 .control

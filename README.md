@@ -64,8 +64,9 @@ given, with where it occurs.
 
 Mismatch is run on the offset row only, with 40 fixed seeds a corner. The
 real-number model (model/tia_model.sv, Icarus) is fitted at every corner to
-block runs of the same netlists by the command bench model, which also runs
-its 2^16-bit PRBS31 and 2 mApp overload records (Datasheet, section 7). The
+block runs of the same netlists by the command bench model, which judges its
+bandwidth, and fitted again by the bench model_records, which runs its
+2^16-bit PRBS31 and 2 mApp overload records (Datasheet, section 7). The
 bandwidth stretch goal is missed at ss_hot.
 There the schematic gave 8.80 GHz, and the drawn pair's wiring with the larger
 feedback capacitor that restores its loop margin brings it to 7.43 GHz
@@ -148,8 +149,8 @@ The other targets are listed below.
 | `make crossed STAGE=name` | runs every bench once at the seven crossed corners and writes doc/crossed/name.csv; `CROSSED_FLAGS=--schematic` runs the pair from its schematic, and `--bench NAME` in it runs one bench |
 | `make sweep` | repeats the sizing sweep of Q1 and Rf (Sizing of the input stage, section 1) |
 | `make overload` | runs the overload record (a 2 mApp burst inside a 50 uApp PRBS7 stream at 1 mA) at tt on the extracted pair and prints its figures (Overload of the transistor-level channel) |
-| `make model` | runs the model bench at tt: block runs, fit, PRBS31 and overload records through the model in Icarus |
-| `make records` | draws doc/model_prbs31_eye.png and doc/overload_record.png from the runs of `make model` and `make overload` |
+| `make model` | runs the bench model at tt: block runs, fit and the model's own bandwidth in Icarus |
+| `make records` | runs the bench model_records at tt (fit with noise and offset, PRBS31 and overload records) and draws doc/model_prbs31_eye.png and doc/overload_record.png beside the record of `make overload` |
 | `make schematics` | rewrites doc/tia_schematic.png from the tia sheet |
 | `make patterns` | rewrites the generated PRBS7 pattern files and the overload record's stimulus in `benches/` |
 
@@ -174,10 +175,12 @@ caught by LVS.
 
 A whole `.ci/run` on a clean clone took 29 min 0 s of wall time on the
 8-core machine that made the figures of section 1 (the last run before this
-text, which gave the same figures). The model bench, with its 40 offset
-samples and its records at each of the five corners, and its planted fault,
-which reruns it, take about half of that. It is a benchmark only; no test is
-timed.
+text, which gave the same figures). Most of the model's share is the bench
+model_records, with its 40 offset samples and its records at each of the
+five corners. The planted fault on the model's bandwidth reruns only the
+bench model, which took 58 CPU-seconds at tt against 11.4 CPU-minutes for
+model_records (signoff sim with -j 1 on a loaded machine, commit dd3c05c).
+It is a benchmark only; no test is timed.
 
 The channel has no clocked logic. EN is a static level that the bias block
 buffers with sg13_hv inverters, so the logic checks of the specification
