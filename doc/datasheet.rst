@@ -368,9 +368,11 @@ reruns the first alone. The parameters come from these runs:
 - V_HIGH, V_LOW and the input stage range come from the transfer of the
   channel over 0 to 2 mA about the 1 mA point (benches/model/transfer.sp);
 - OFFSET_A is the end of mean plus or minus 3 sigma further from zero, over
-  the offset bench run on the same 40 seeds and mismatch sections as the
-  offset row (at the four corners of that row it gives the row's figures,
-  4.498 uA at tt, to the printed digits);
+  the operating points of the same 40 seeds and mismatch sections as the
+  offset row (benches/model/offset.sp). Each sample's output is referred to
+  the input through the nominal 100 MHz transimpedance of the channel run,
+  where the offset row takes each sample's own, which halves the cost of a
+  sample;
 - NOISE_RMS_A is the noise bench at the corner's own temperature and 200 uA,
   integrated from 1 MHz to 7.77 GHz as the noise row does.
 

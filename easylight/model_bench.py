@@ -149,6 +149,7 @@ def fit(folder, header, netlist, figures, statistics):
     f_channel, h_channel = model.load_response(folder / "channel_ac.txt")
     figures["bw_transistors_ghz"] = model.bandwidth(f_channel, np.abs(h_channel)) / 1e9
     f_low = low_cutoff(f_channel, np.abs(h_channel))
+    zt_100mhz = float(np.interp(np.log(100e6), np.log(f_channel), np.abs(h_channel)))
 
     # blocks, each with its next stage as load and the loop held at its integrator
     held, = need(deck("blocks"), ["held_ratio"], "blocks")
@@ -193,14 +194,15 @@ def fit(folder, header, netlist, figures, statistics):
     noise_rms = noise_extractor.rms_file(folder / "noise.txt")
     figures["noise_ua"] = noise_rms * 1e6
 
-    # offset: the offset deck on the seeded mismatch samples
+    # offset: the seeded mismatch samples of the offset row, each referred to
+    # the input through the nominal 100 MHz transimpedance
     offsets = []
     for seed in range(1, SAMPLES + 1):
         sample_header = folder / f"offset_{seed}.header.spice"
         sample_header.write_text(mismatch_header(header, seed))
-        result = ngspice(f"offset_{seed}", compose(ROOT / "benches" / "offset.sp",
+        result = ngspice(f"offset_{seed}", compose(DECKS / "offset.sp",
                                                     sample_header, netlist, params), folder)
-        offsets.append(need(result, ["offset_ua"], f"offset_{seed}")[0] * 1e-6)
+        offsets.append(need(result, ["vout_mv"], f"offset_{seed}")[0] * 1e-3 / zt_100mhz)
     offset = model.offset_bound(offsets)
     figures["offset_ua"] = offset * 1e6
 
