@@ -85,6 +85,10 @@ as_printed = ["overload_eye_mv"]
 name = "levels"
 deck = "benches/levels.sp"
 
+[[bench]]
+name = "supply"
+deck = "benches/supply.sp"
+
 # printed for the datasheet; no row judges it
 [[bench]]
 name = "bondwire"

@@ -8,15 +8,15 @@ T {--------------------------------------------------------
 tia.sch  Shunt-feedback TIA half, cascoded CE with follower
 --------------------------------------------------------} -760 -760 0 0 0.4 0.4 {}
 C {iopin.sym} -760 200 0 1 {name=p1 lab=in}
-C {iopin.sym} 1480 -60 0 0 {name=p2 lab=x}
-C {iopin.sym} 1690 -40 0 0 {name=p3 lab=e}
-C {iopin.sym} -300 0 0 0 {name=p4 lab=f}
-C {iopin.sym} 960 -160 0 1 {name=p5 lab=vcas}
-C {iopin.sym} 1440 -300 0 1 {name=p6 lab=vcasf}
-C {iopin.sym} 400 20 0 1 {name=p7 lab=vbp}
-C {iopin.sym} 1500 30 0 1 {name=p8 lab=vbn}
-C {iopin.sym} -760 -500 0 1 {name=p9 lab=vccs}
-C {iopin.sym} -760 400 0 1 {name=p10 lab=vee}
+C {opin.sym} 1480 -60 0 0 {name=p2 lab=x}
+C {opin.sym} 1690 -40 0 0 {name=p3 lab=e}
+C {ipin.sym} -300 0 0 1 {name=p4 lab=f}
+C {ipin.sym} 960 -160 0 0 {name=p5 lab=vcas}
+C {ipin.sym} 1440 -300 0 0 {name=p6 lab=vcasf}
+C {ipin.sym} 400 20 0 0 {name=p7 lab=vbp}
+C {ipin.sym} 1500 30 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -760 -500 0 0 {name=p9 lab=vccs}
+C {ipin.sym} -760 400 0 0 {name=p10 lab=vee}
 T {--------------------------------------------------------
 Input stage and clamp
 --------------------------------------------------------} -740 -640 0 0 0.3 0.3 {}

@@ -8,20 +8,20 @@ T {--------------------------------------------------------
 tia_pair.sch  Signal and replica TIA halves with input sinks
 --------------------------------------------------------} -1320 -640 0 0 0.4 0.4 {}
 C {iopin.sym} -1320 -180 0 1 {name=p1 lab=in}
-C {iopin.sym} 160 -180 0 0 {name=p2 lab=xs}
-C {iopin.sym} 480 400 0 0 {name=p3 lab=xr}
-C {iopin.sym} 160 -140 0 0 {name=p4 lab=es}
-C {iopin.sym} 160 -100 0 0 {name=p5 lab=fs}
-C {iopin.sym} 160 240 0 0 {name=p6 lab=er}
-C {iopin.sym} 160 200 0 0 {name=p7 lab=fr}
-C {iopin.sym} -1280 460 0 1 {name=p8 lab=vsink}
-C {iopin.sym} -120 520 0 1 {name=p9 lab=vped}
-C {iopin.sym} -300 0 0 1 {name=p10 lab=vcas}
-C {iopin.sym} -300 80 0 1 {name=p11 lab=vcasf}
-C {iopin.sym} -300 140 0 1 {name=p12 lab=vbp}
-C {iopin.sym} -130 50 0 0 {name=p13 lab=vbn}
-C {iopin.sym} -1320 -320 0 1 {name=p14 lab=vccs}
-C {iopin.sym} -1320 960 0 1 {name=p15 lab=vee}
+C {opin.sym} 160 -180 0 0 {name=p2 lab=xs}
+C {opin.sym} 480 400 0 0 {name=p3 lab=xr}
+C {opin.sym} 160 -140 0 0 {name=p4 lab=es}
+C {ipin.sym} 160 -100 0 1 {name=p5 lab=fs}
+C {opin.sym} 160 240 0 0 {name=p6 lab=er}
+C {ipin.sym} 160 200 0 1 {name=p7 lab=fr}
+C {ipin.sym} -1280 460 0 0 {name=p8 lab=vsink}
+C {ipin.sym} -120 520 0 0 {name=p9 lab=vped}
+C {ipin.sym} -300 0 0 0 {name=p10 lab=vcas}
+C {ipin.sym} -300 80 0 0 {name=p11 lab=vcasf}
+C {ipin.sym} -300 140 0 0 {name=p12 lab=vbp}
+C {ipin.sym} -130 50 0 1 {name=p13 lab=vbn}
+C {ipin.sym} -1320 -320 0 0 {name=p14 lab=vccs}
+C {ipin.sym} -1320 960 0 0 {name=p15 lab=vee}
 T {--------------------------------------------------------
 Signal and replica halves
 --------------------------------------------------------} -420 -540 0 0 0.3 0.3 {}
