@@ -14,7 +14,7 @@ SOURCE     := signoff sim, extracted tia_pair, schematics for the other blocks
 CURVES     := build/curves
 CORNERS    := tt ss_hot ss_cold ff_cold hbt_slow_hot
 
-.PHONY: all deps netlist schematics layout plot patterns test eye overload plots model records datasheet sweep crossed signoff check clean
+.PHONY: all deps netlist schematics layout plot patterns test eye overload plots supply model records datasheet sweep crossed signoff check clean
 
 all: netlist layout
 
@@ -83,6 +83,14 @@ plots: deps netlist layout
 	        --out $(CURVES)/$$bench.$$corner || exit 1; \
 	done; done
 	$(PYTHON) scripts/plot_curves.py --title "$(SOURCE)" $(CURVES) doc
+
+# the supply-rejection curve doc/supply_rejection.png, from the supply bench at the five corners
+supply: deps netlist layout
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/channel.toml supply --corner $$corner -j 2 \
+	        --out $(CURVES)/supply.$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/plot_supply.py --title "$(SOURCE)" $(CURVES) doc/supply_rejection.png
 
 # the overload record at tt on the extracted pair; no row of the specification reads it
 overload: deps netlist layout

@@ -424,8 +424,8 @@ def draw_tia(cell):
 # The signal half lies left of the axis and the replica half is its mirror
 # image, GAP um apart. The bias buses of both halves meet across the gap,
 # where the pins sit. The input sinks, the replica's CREP and the pedestal
-# sink lie below the inputs, the current limiter and the drive bypasses below
-# them, and the replica filter's CXF above the halves.
+# sink lie below the inputs, and the current limiter and the drive bypasses
+# below them.
 GAP = 4.0
 
 
@@ -459,24 +459,13 @@ def draw_pair(top, tia, port):
         hwire(top, "Metal2", y, 2.6, x, 0.6)
         label(top, "Metal2", pin, 2.9, y)
 
-    # xs out to the gap; xrf through RXF to xr, with CXF above the halves
+    # xs and xr out to the gap, mirror images, so that both carry the same load
     x, y = signal("x")
     hwire(top, "Metal3", 16.0, x, -2.0, 0.6)
     label(top, "Metal3", "xs", -2.3, 16.0)
-    rxf = resistor(top, "rppd", 4, 3.8, -2.0, 8.0)
     x, y = replica("x")
-    hwire(top, "Metal3", 16.0, 1.5, x, 0.6)
-    via(top, 1.5, 16.0, "Metal1", "Metal3")
-    vwire(top, "Metal1", 1.5, rxf.ends[1][1], 16.0, 0.5)
-    via(top, 0.0, 7.3, "Metal1", "Metal3")
-    rect(top, "Metal1", -0.5, 7.05, 0.5, rxf.ends[0][3])
-    label(top, "Metal3", "xr", 0.0, 7.3)
-    cxf = mim(top, 36, 36, -18.0, 116.0)
-    vwire(top, "Metal3", 0.0, 7.3, 114.5, 0.6)
-    via(top, 0.0, 114.5, "Metal3", "TopMetal1")
-    rect(top, "TopMetal1", -0.82, 114.5, 0.82, cxf.top[1] + 1.0)
-    via(top, -1.5, port["vee"][2], "Metal4", "Metal5")
-    vwire(top, "Metal5", -1.5, port["vee"][2], cxf.bottom[1] + 0.5, 0.8)
+    hwire(top, "Metal3", 16.0, 2.0, x, 0.6)
+    label(top, "Metal3", "xr", 2.3, 16.0)
 
     # ------------------------------------------------------------ sinks and limiter
     qsa  = npn(top, 1, -8.5, -7.0)

@@ -64,18 +64,12 @@ C {lab_pin.sym} 100 -20 0 1 {name=l1 lab=vee}
 C {lab_pin.sym} 100 120 0 1 {name=l2 lab=vee}
 T {XS: signal half, photodiode at in} -80 -260 0 0 0.2 0.2 {}
 T {XR: replica half, matched to XS} -80 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 330 0 0 {name=RXF w=4e-6 l=3.8e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 460 0 0 {name=CXF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-N 100 280 400 280 {lab=xrf}
-N 400 280 400 300 {lab=xrf}
-N 400 360 400 400 {lab=xr}
-N 400 400 400 430 {lab=xr}
+N 100 280 400 280 {lab=xr}
+N 400 280 400 400 {lab=xr}
 N 400 400 480 400 {lab=xr}
-N 400 490 400 960 {lab=vee}
-C {lab_wire.sym} 300 280 0 0 {name=l3 lab=xrf}
-T {RXF/CXF: 264 ohm and 1.95 pF, 310 MHz low-pass on the replica output
-keeps its noise out of the post-amplifier. CXF returns to vee,
-because the TIA loop holds x steady against vee, not vccs} 520 300 0 0 0.2 0.2 {}
+T {xr: replica output taken unfiltered. Above the TIA loop's crossover x
+follows vccs by up to 0.84 at 5 GHz, with a phase that no filter returned to
+vccs, vee or a split of them reproduces, so xr must come from the replica itself} 520 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=CREP model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 0 520 0 0 {name=QSP model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 20 620 0 0 {name=RSP w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
@@ -193,4 +187,3 @@ N -600 960 -440 960 {lab=vee}
 N -440 960 -300 960 {lab=vee}
 N -300 960 -60 960 {lab=vee}
 N -60 960 20 960 {lab=vee}
-N 20 960 400 960 {lab=vee}
