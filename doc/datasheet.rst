@@ -15,8 +15,9 @@ The input stage is a shunt-feedback amplifier built from a cascoded npn13G2
 common emitter and an emitter follower, with an rppd feedback resistor of
 800 ohm and a small cap_cmim across it. A matched replica of the stage, whose
 input carries a 0.25 pF cap_cmim in place of the photodiode, makes the pair
-pseudo-differential. Its output is filtered at 310 MHz so that it adds no
-noise. An offset loop senses the output and sinks the mean photocurrent at
+pseudo-differential. Its output goes unfiltered to the post-amplifier, so
+that ripple on VCC cancels between the halves. An offset loop senses the
+output and sinks the mean photocurrent at
 the signal input, so the output rests at 0 V differential, which is the
 decision threshold of the next stage. A cascoded post-amplifier and a
 back-terminated cascoded driver follow. The sink current is limited near
@@ -31,7 +32,7 @@ The block diagram below shows the signal path and the offset loop.
             | vsink                                                                  |
   PD   IN   v                                                                        |
  ---->--[ tia, signal half  ]--xs------------->+----------+   +----------------+  OUTP/OUTN
-        [ tia, replica half ]--xrf-[RXF,CXF]-xr>| postamp  |-->| driver, 50 ohm |--+--> 100 ohm
+        [ tia, replica half ]--xr-------------->| postamp  |-->| driver, 50 ohm |--+--> 100 ohm
          (0.25 pF cap_cmim)                     +----------+   +----------------+
   IREF, EN --> [ bias: reference, cascode and sink biases, EN buffer, supply header ]
 

@@ -61,7 +61,7 @@ N 260 200 400 200 {lab=kb}
 C {lab_wire.sym} 0 80 0 0 {name=l4 lab=k}
 C {lab_wire.sym} 340 200 0 0 {name=l5 lab=kb}
 T {RF: 800 ohm feedback, loop crossover above 4.5 GHz at ss_hot
-1 % longer than swept, to make up the gain lost to the replica filter} -740 -150 0 0 0.2 0.2 {}
+2.84 um, 1 % longer than swept, as drawn} -740 -150 0 0 0.2 0.2 {}
 T {CF: about 9 fF across RF, a loop zero for phase margin,
 sized on the extracted pair} -740 -80 0 0 0.2 0.2 {}
 T {Q1a/b: Nx 5 each, 4 mA total,

@@ -8,8 +8,9 @@ differential input of the limiting amplifier that follows.
 Each half of the input stage is a cascoded npn13G2 common emitter with an
 emitter follower inside the feedback loop, an rppd feedback resistor and a
 small cap_cmim across it. A matched replica half, whose input carries a
-0.25 pF cap_cmim, makes the pair pseudo-differential, and its output is
-low-pass filtered at 310 MHz so that it adds no noise. An offset loop with an
+0.25 pF cap_cmim, makes the pair pseudo-differential, and its output goes
+unfiltered to the post-amplifier, so that supply ripple cancels between the
+halves. An offset loop with an
 sg13_hv error amplifier and a cap_cmim integrator sinks the mean photocurrent
 at the signal input, so the output sits at 0 V differential, the threshold of
 the next stage. The sink current is limited near 1.45 mA by a current mirror,
@@ -21,7 +22,7 @@ cascoded, back-terminated 50 ohm driver follow.
             | vsink                                                                  |
   PD   IN   v                                                                        |
  ---->--[ tia, signal half  ]--xs------------->+----------+   +----------------+  OUTP/OUTN
-        [ tia, replica half ]--xrf-[RXF,CXF]-xr>| postamp  |-->| driver, 50 ohm |--+--> 100 ohm
+        [ tia, replica half ]--xr-------------->| postamp  |-->| driver, 50 ohm |--+--> 100 ohm
          (0.25 pF cap_cmim)                     +----------+   +----------------+
   IREF, EN --> [ bias: reference, cascode and sink biases, EN buffer, supply header ]
 ```
