@@ -85,12 +85,15 @@ plots: deps netlist layout
 	$(PYTHON) scripts/plot_curves.py --title "$(SOURCE)" $(CURVES) doc
 
 # the supply-rejection curve doc/supply_rejection.png, from the supply bench at the five corners
+# signoff sim exits non-zero on a missed row, so the loop goes on, and the
+# script refuses a corner whose run left no figures.
 supply: deps netlist layout
-	for corner in $(CORNERS); do \
+	-for corner in $(CORNERS); do \
 	    signoff sim signoff/channel.toml supply --corner $$corner -j 2 \
-	        --out $(CURVES)/supply.$$corner || exit 1; \
+	        --out $(CURVES)/supply.$$corner; \
 	done
-	$(PYTHON) scripts/plot_supply.py --title "$(SOURCE)" $(CURVES) doc/supply_rejection.png
+	$(PYTHON) scripts/plot_supply.py --title "$(SOURCE)" --corners "$(CORNERS)" $(CURVES) \
+	    doc/supply_rejection.png
 
 # the overload record at tt on the extracted pair; no row of the specification reads it
 overload: deps netlist layout

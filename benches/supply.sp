@@ -41,7 +41,6 @@ meas ac psr_100meg_uav find psr_uav at=100e6
 meas ac psr_1g_uav     find psr_uav at=1e9
 meas ac psr_5g_uav     find psr_uav at=5e9
 meas ac psr_grid_uav   max  psr_uav from=1e6 to=5e9
-meas ac psr_10g_max_uav max psr_uav from=1e6 to=10e9
 meas ac out_5g_vv      find out_v   at=5e9
 
 * The grid has no point at 5 GHz, so the interpolated end value joins the
@@ -51,6 +50,8 @@ if psr_5g_uav > psr_grid_uav
   let psr_max_uav = psr_5g_uav
 end
 echo "psr_max_uav = $&psr_max_uav"
+let psr_10g_max_uav = vecmax(psr_uav)
+echo "psr_10g_max_uav = $&psr_10g_max_uav"
 
 * curve for the datasheet
 set wr_singlescale

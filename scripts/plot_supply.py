@@ -32,13 +32,19 @@ def main(argv=None):
     parser.add_argument("curves", type=Path, help="folder of supply.CORNER output folders")
     parser.add_argument("out", type=Path, help="PNG to write")
     parser.add_argument("--title", required=True, help="title line naming the source")
+    parser.add_argument("--corners", default="", help="corners that must all be there")
     options = parser.parse_args(argv)
+
+    folders = corner_folders(options.curves, "supply")
+    missing = [corner for corner in options.corners.split() if corner not in folders]
+    if missing:
+        sys.exit(f"plot_supply: no supply run with figures at {', '.join(missing)}")
 
     figure, axes = new_figure(options.title,
                               f"VCC ripple referred to the input, iavg {IAVG[:-1]} uA, "
                               "photodiode on a clean supply")
 
-    for corner, folder in corner_folders(options.curves, "supply").items():
+    for corner, folder in folders.items():
         run = f"{corner}_iavg_{IAVG}"
         names, data = read_wrdata(folder / "spec" / "supply" / run / "supply.txt")
         frequency, rejection = data[:, 0], data[:, names.index("psr_uav")]
