@@ -142,6 +142,24 @@ combine them with the kit's process corners.
      - 0.25, 10
      -
      - pF, ohm
+   * - Ripple on VCC, rms, 1 MHz to 1 GHz
+     -
+     -
+     - 4.3
+     - mV
+   * - Ripple on VCC, rms, 1 to 5 GHz
+     -
+     -
+     - 0.65
+     - mV
+
+The ripple limits keep the input-referred current of the ripple at 90 nA
+rms, one tenth of 0.9 uA rms, which lies below the input noise at tt and at
+ss_hot (1.14 and 1.22 uA at 85 C, noise bench). The input-referred rejection
+is at most 21 uA/V from 1 MHz to 1 GHz and 137.7 uA/V from 1 to 5 GHz, the
+latter at hbt_slow_hot and 5 GHz (supply bench, extracted pair, section 6),
+and 90 nA divided by each gives the limit. Ripple on the photodiode's
+cathode is a separate matter (section 8.1).
 
 The corners are tt (2.5 V, 27 C), ss_hot (ss at 2.375 V and 85 C), ss_cold
 (ss at 2.375 V and -20 C) and ff_cold (ff at 2.625 V and -20 C), all with the
@@ -201,6 +219,15 @@ is set by the offset loop and moves with the photocurrent, which sets the
 sinks' conductance.
 
 .. image:: zt_corners.png
+
+The rejection of ripple on VCC, referred to the input, is shown below at the
+five corners at 200 uA (``make supply``, supply bench). The ripple is on VCC
+alone, while the photodiode's cathode, IREF and EN are fed from a clean
+supply. The two halves cancel the ripple below 1 GHz. Above it the figure
+rises as the TIA loop runs out of gain, and the input capacitances of the two
+halves, which follow different corners, no longer match.
+
+.. image:: supply_rejection.png
 
 The input noise density at 85 C is shown below for tt and for the corner with
 the highest integrated noise (``make plots``, noise bench, estimated from

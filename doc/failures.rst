@@ -82,15 +82,103 @@ A replica filter returned to vccs made supply rejection 5 to 14 dB worse from
 10 to 300 MHz (scratch ac with the stimulus on the supply, tt), because the TIA
 loop holds x against vee. A 1 kohm and 1 pF filter lost 0.2 dB of
 transimpedance at ss_hot through signal picked up across the resistor (scratch
-ac). RXF is now 264 ohm and CXF 1.95 pF to vee, with RF 1 % longer. CF alone,
+ac). RXF became 264 ohm and CXF 1.95 pF to vee, with RF 1 % longer. CF alone,
 without the filter, raised the noise from 1.202 to 1.213 uA (noise bench,
 ss_hot), because less peaking leaves less gain near the top of the band.
+
+Those supply figures were taken with the photodiode cathode on VCC, whose
+ripple enters the input through 0.25 pF and hides the channel's own
+rejection. With a clean cathode (supply bench, tt, extracted pair) the filter
+to vee gave 909 uA/V at 5 GHz, the filter to vccs 1141 uA/V at worst, and the
+replica without a filter 57 uA/V. The filter has since been removed (section
+2.10).
 
 2.9 Cascode current in start-up
 -------------------------------
 RCAS of 6 kohm relieved the replica's Q2c during a 1 mA start-up, but the
 signal Q1ca rose to 1.475 V in the burst (vce bench, ff_hot_hv, 1 mA). RCAS
 stays at 3 kohm.
+
+2.10 Supply ripple through the replica filter
+---------------------------------------------
+With ripple on VCC alone and the photodiode cathode on a clean supply, the
+channel gave 909 uA/V referred to the input at 5 GHz at tt, and 714 to 1204
+uA/V at worst over the five corners (supply bench, extracted pair). Above the
+310 MHz corner of RXF and CXF the replica's output stayed at ground, while x
+of the signal half follows vccs more and more as the TIA loop runs out of
+gain: by 0.026 at 1 MHz, 0.14 at 1.26 GHz, 0.32 at 2.5 GHz and 0.84 at 5
+GHz, with 60 degrees of phase there (scratch ac of the supply deck, tt,
+extracted). No return of CXF follows that. In scratch runs of the supply
+deck at tt, with CXF changed in the extracted netlist, CXF to vccs gave 1141
+uA/V at worst, half of CXF to each rail 757 uA/V, and 30 % of it to vccs 719
+uA/V. A lead network of a series resistor under CXF and a small capacitor to
+vccs, fitted to the measured response, came no lower than 127 uA/V in a
+computed sweep, with most of the noise let through.
+
+RXF and CXF are therefore removed, and the replica's x goes straight to the
+post-amplifier. The table gives the worst figure from 1 MHz to 5 GHz at each
+corner (supply bench, extracted pair, 0 and 200 uA).
+
+============  ==================  ====================
+Corner        Filter (uA/V)       No filter (uA/V)
+============  ==================  ====================
+tt            909.2               59.6
+ss_hot        1146.4              71.7
+ss_cold       958.3               63.6
+ff_cold       714.0               85.3
+hbt_slow_hot  1204.4              137.7
+============  ==================  ====================
+
+The replica's noise is no longer filtered. The input noise at ss_hot and
+85 C rose from 0.890 and 0.898 uA to 1.215 and 1.221 uA at 0 and 25 uA
+(noise bench, extracted), which meets the 1.6 uA limit and misses the
+1.2 uA stretch goal. At tt and 85 C it is 1.137 and 1.144 uA. xr now carries
+4 % of the signal at 5 GHz and 7 % at 7 GHz, which the signal half leaves on
+the lines the halves share and the filter used to remove (ac, ss_hot,
+extracted). The bandwidth at ss_hot fell from 7.44 to 7.28 GHz and the
+peaking rose from 0.52 to 0.58 dB there (ac bench, extracted). The offset at
+tt became -3.06 to 3.84 uA (mean plus and minus 3 sigma of 40 samples) from
+-4.11 to 4.50 uA, and the TIA loop margin moved by less than 0.1 degree
+(offset and tia_loop benches, extracted).
+
+2.11 Supply rejection at hbt_slow_hot
+-------------------------------------
+Without the filter the row holds at four corners and gives 137.7 uA/V at
+hbt_slow_hot (supply bench, extracted). The halves differ at their inputs.
+CREP is a cap_cmim of 0.25 pF that follows the capacitor corner, 10 % low at
+bcs, while the photodiode stays at 0.25 pF, and the signal input also carries
+the collector of QSB, Nx 4, which the replica lacks. At 5 GHz the input node
+carries about 8 % of the supply ripple, so each fF of difference gives about
+2.5 uA/V. In scratch runs of the supply deck on the extracted pair, a dummy
+Nx 4 collector on the replica input lowered hbt_slow_hot to 104 uA/V but
+raised ss_hot from 72 to 95 uA/V, and 40 fF more on the replica input gave
+66 uA/V at hbt_slow_hot and 92 uA/V at tt. Since the corners of CREP and of
+the photodiode are independent, no fixed size meets the row at bcs and at wcs
+at once with margin. The row stands in signoff/pending at hbt_slow_hot.
+
+2.12 Degeneration of the high-current sink
+------------------------------------------
+QSB's emitter goes straight to the drain of the limiter MSL. An rppd RSB of
+50 or 100 ohm in its emitter was tried in a scratch copy of the schematic with
+the unfiltered replica. The table gives the input noise at ss_hot and 85 C
+(noise bench) and the start-up at 1 mA at hbt_slow_hot (startup bench),
+schematic netlists.
+
+=============  =============  ===========  ================  ===========
+RSB            Noise, 500 uA  Noise, 1 mA  Residue, 1 mA     Settling
+=============  =============  ===========  ================  ===========
+none           1.704 uA       1.907 uA     1.22 uA           47.9 us
+50 ohm         1.548 uA       1.651 uA     2.75 uA           52.5 us
+100 ohm        1.471 uA       1.536 uA     6.25 uA           56.2 us
+=============  =============  ===========  ================  ===========
+
+The noise falls by up to 19 %, but the drop across RSB comes out of the sink
+range, which is shortest at hbt_slow_hot. With 100 ohm the residue at 1 mA
+there rose from 1.22 to 6.25 uA against the 10 uA row, and the start-up at
+1 mA took 75.6 us at ss_hot and 76.2 us at ss_cold. A drawn RSB of 100 ohm
+(5 um by 1.92 um beside QSB) passed DRC and LVS in the same scratch copy.
+QSB stays without degeneration, because the noise it saves at 500 uA and
+1 mA costs sink range and start-up time.
 
 3. Simulation
 =============
@@ -445,6 +533,24 @@ ss_hot). The drawn x node carries 18.6 fF of wiring, k 14.9 fF and e 8.3 fF
 degrees, 0.52 dB and 7.43 GHz at ss_hot on the extracted pair. The bandwidth
 stretch goal of 8 GHz is missed there, and a CF of 1.9 um still gave only 7.86
 GHz, with 1.2 dB of peaking.
+
+7.7 Redraw without the replica filter
+-------------------------------------
+RXF and the 36 um CXF above the halves were taken out, and xs and xr now leave
+the halves on mirrored Metal3 stubs. At 5 GHz a load on xr alone spoils the
+cancellation quickly: 5 fF more on xr raised the supply figure at tt from 57
+to 68 uA/V, and 20 fF to 122 uA/V (scratch runs of the supply deck on the
+extracted pair), so the two stubs are kept mirror images. The pair shrank
+from 35542 to 29814 um2 and passes DRC, LVS and its loop row
+(``signoff run signoff/tia_pair.toml``). The planted fault's patch moved by 21
+lines and was regenerated with the same slip.
+
+7.8 Coupling to the replica input
+---------------------------------
+The extraction gives the replica input 0.28 fF to vbp, whose Metal5 riser
+runs down the gap between the halves, and the signal input none. vbp follows
+vccs, so this alone gives about 9 uA/V at 5 GHz. It is left as drawn, within
+the margin of every corner but hbt_slow_hot.
 
 8. Real-number model
 ====================

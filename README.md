@@ -148,6 +148,7 @@ The other targets are listed below.
 | `make plots` | runs the ac, noise and eye benches at the five corners and draws the datasheet curves doc/zt_corners.png, doc/noise_density.png, doc/eye_worst.png and doc/eye_tt.png |
 | `make crossed STAGE=name` | runs every bench once at the seven crossed corners and writes doc/crossed/name.csv; `CROSSED_FLAGS=--schematic` runs the pair from its schematic, and `--bench NAME` in it runs one bench |
 | `make sweep` | repeats the sizing sweep of Q1 and Rf (Sizing of the input stage, section 1) |
+| `make supply` | runs the supply bench at the five corners and draws doc/supply_rejection.png, the rejection of VCC ripple referred to the input |
 | `make overload` | runs the overload record (a 2 mApp burst inside a 50 uApp PRBS7 stream at 1 mA) at tt on the extracted pair and prints its figures (Overload of the transistor-level channel) |
 | `make model` | runs the model bench at tt: block runs, fit, PRBS31 and overload records through the model in Icarus |
 | `make records` | draws doc/model_prbs31_eye.png and doc/overload_record.png from the runs of `make model` and `make overload` |
