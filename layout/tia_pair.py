@@ -355,15 +355,16 @@ def draw_tia(cell):
     via(cell, -8.5, VCC_Y, "Metal3", "Metal4")
 
     strip_vias(cell, mp.strips[0::2], 42.1)
-    hwire(cell, "Metal2", 42.1, -45.5, mp.strips[-1][2] + 0.2, 0.8)
+    hwire(cell, "Metal2", 42.1, mp.strips[0][0] - 0.2, mp.strips[-1][2] + 0.2, 0.8)
     for x in (-36.0, -24.0, -12.0):
         via(cell, x, 42.1, "Metal2", "Metal4")
         vwire(cell, "Metal4", x, VCC_Y, 42.1, 0.8)
     vwire(cell, "Metal4", -36.0, 42.1, cbp.bottom[1] + 0.5, 0.8)
     via(cell, -36.0, cbp.bottom[1] + 0.5, "Metal4", "Metal5")
     rect(cell, "Metal5", -36.4, cbp.bottom[1], cbp.bottom[0], cbp.bottom[1] + 0.9)
-    via(cell, -45.0, 42.1, "Metal1", "Metal2")
-    rect(cell, "Metal1", -45.3, rs.ends[0][1], -44.7, 42.35)
+
+    # RS to the substrate tie row, keeping supply ripple off x
+    rect(cell, "Metal1", -45.3, 33.6, -44.7, rs.ends[0][3])
     for tap in (mp.tap, mp.tap_below):
         for x in (tap[0] + 0.5, tap[2] - 0.5):
             via(cell, x, centre(tap)[1], "Metal1", "Metal3")

@@ -125,7 +125,9 @@ T {RC: 570 ohm, 1.5 mA through Q1c
 for signal range} 920 -300 0 0 0.2 0.2 {}
 T {RS/CS: 400 ohm and 2.4 pF,
 RF load 235 ohm. CS top plate on x,
-so its bottom-plate load sits on xsh} 1390 -480 0 0 0.2 0.2 {}
+so its bottom-plate load sits on xsh.
+RS returns to vee: to vccs it put
+supply ripple on x above the loop crossover} 1390 -480 0 0 0.2 0.2 {}
 T {CCAS/CCASF: 0.6 pF bypass
 of the cascode bases} 900 110 0 0 0.2 0.2 {}
 T {RCAS: 3 k keeps an overloaded half
@@ -165,7 +167,7 @@ T {QF/RFE: 1 mA follower sink at 0.2 V} 1960 40 0 0 0.2 0.2 {}
 N 480 -220 480 -500 {lab=vccs}
 N 600 -150 600 -500 {lab=vccs}
 N 1120 -250 1120 -500 {lab=vccs}
-N 1340 -390 1340 -500 {lab=vccs}
+C {lab_pin.sym} 1340 -390 0 0 {name=l18 lab=vee}
 N 1620 -330 1620 -500 {lab=vccs}
 N -760 -500 480 -500 {lab=vccs}
 N 480 -500 600 -500 {lab=vccs}
