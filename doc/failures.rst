@@ -116,45 +116,51 @@ vccs, fitted to the measured response, came no lower than 127 uA/V in a
 computed sweep, with most of the noise let through.
 
 RXF and CXF are therefore removed, and the replica's x goes straight to the
-post-amplifier. The table gives the worst figure from 1 MHz to 5 GHz at each
-corner (supply bench, extracted pair, 0 and 200 uA).
-
-============  ==================  ====================
-Corner        Filter (uA/V)       No filter (uA/V)
-============  ==================  ====================
-tt            909.2               59.6
-ss_hot        1146.4              71.7
-ss_cold       958.3               63.6
-ff_cold       714.0               85.3
-hbt_slow_hot  1204.4              137.7
-============  ==================  ====================
-
-The replica's noise is no longer filtered. The input noise at ss_hot and
-85 C rose from 0.890 and 0.898 uA to 1.215 and 1.221 uA at 0 and 25 uA
-(noise bench, extracted), which meets the 1.6 uA limit and misses the
-1.2 uA stretch goal. At tt and 85 C it is 1.137 and 1.144 uA. xr now carries
-4 % of the signal at 5 GHz and 7 % at 7 GHz, which the signal half leaves on
-the lines the halves share and the filter used to remove (ac, ss_hot,
-extracted). The bandwidth at ss_hot fell from 7.44 to 7.28 GHz and the
-peaking rose from 0.52 to 0.58 dB there (ac bench, extracted). The offset at
-tt became -3.06 to 3.84 uA (mean plus and minus 3 sigma of 40 samples) from
--4.11 to 4.50 uA, and the TIA loop margin moved by less than 0.1 degree
-(offset and tia_loop benches, extracted).
+post-amplifier. The replica's noise is no longer filtered. The input noise at
+ss_hot and 85 C rose from 0.890 and 0.898 uA to 1.215 and 1.221 uA at 0 and
+25 uA (noise bench, extracted), which meets the 1.6 uA limit and misses the
+1.2 uA stretch goal. xr now carries 4 % of the signal at 5 GHz and 7 % at 7
+GHz, which the signal half leaves on the lines the halves share and the
+filter used to remove (ac, ss_hot, extracted). The bandwidth at ss_hot fell
+from 7.44 to 7.28 GHz and the peaking rose from 0.52 to 0.57 dB there, 0.70
+dB at ss_cold at worst (ac bench, extracted). The TIA loop margin moved by
+less than 0.2 degree (tia_loop bench, extracted).
 
 2.11 Supply rejection at hbt_slow_hot
 -------------------------------------
-Without the filter the row holds at four corners and gives 137.7 uA/V at
-hbt_slow_hot (supply bench, extracted). The halves differ at their inputs.
+Without the filter the row held at four corners but gave 137.7 uA/V at
+hbt_slow_hot (supply bench, extracted). The inputs of the halves differ.
 CREP is a cap_cmim of 0.25 pF that follows the capacitor corner, 10 % low at
 bcs, while the photodiode stays at 0.25 pF, and the signal input also carries
 the collector of QSB, Nx 4, which the replica lacks. At 5 GHz the input node
-carries about 8 % of the supply ripple, so each fF of difference gives about
-2.5 uA/V. In scratch runs of the supply deck on the extracted pair, a dummy
-Nx 4 collector on the replica input lowered hbt_slow_hot to 104 uA/V but
-raised ss_hot from 72 to 95 uA/V, and 40 fF more on the replica input gave
-66 uA/V at hbt_slow_hot and 92 uA/V at tt. Since the corners of CREP and of
-the photodiode are independent, no fixed size meets the row at bcs and at wcs
-at once with margin. The row stands in signoff/pending at hbt_slow_hot.
+carries 8.3 % of the supply ripple (scratch ac, tt, extracted), so each fF of
+difference gives about 2.5 uA/V. In scratch runs of the supply deck on the
+extracted pair, a dummy Nx 4 collector on the replica input lowered
+hbt_slow_hot to 104 uA/V but raised ss_hot from 72 to 95 uA/V, and 40 fF
+more on the replica input gave 66 uA/V at hbt_slow_hot and 92 uA/V at tt.
+The corners of CREP and of the photodiode are independent, so no fixed size
+helps at bcs and at wcs at once.
+
+The ripple on x itself was cut instead. RS, the resistor of the RS and CS
+load, returned to vccs, and above the loop's crossover it carried the supply
+onto x. It now returns to vee, which is the same load for the signal. The
+table gives the worst figure from 1 MHz to 5 GHz at each corner in uA/V, with
+the filter, without it, and without it with RS at vee (supply bench,
+extracted pair, 0 and 200 uA).
+
+============  ==========  ==========  ==========
+Corner        Filter      No filter   RS at vee
+============  ==========  ==========  ==========
+tt            909.2       59.6        43.6
+ss_hot        1146.4      71.7        48.1
+ss_cold       958.3       63.6        43.6
+ff_cold       714.0       85.3        60.2
+hbt_slow_hot  1204.4      137.7       95.0
+============  ==========  ==========  ==========
+
+The margin at hbt_slow_hot is small. A filter of 20 ohm and 1.5 pF between
+vccs and RC in each half gave 68 uA/V there and 32 uA/V at tt in scratch runs
+on the extracted pair, for about 30 mV less across RC, and is not drawn.
 
 2.12 Degeneration of the high-current sink
 ------------------------------------------
@@ -540,17 +546,19 @@ RXF and the 36 um CXF above the halves were taken out, and xs and xr now leave
 the halves on mirrored Metal3 stubs. At 5 GHz a load on xr alone spoils the
 cancellation quickly: 5 fF more on xr raised the supply figure at tt from 57
 to 68 uA/V, and 20 fF to 122 uA/V (scratch runs of the supply deck on the
-extracted pair), so the two stubs are kept mirror images. The pair shrank
-from 35542 to 29814 um2 and passes DRC, LVS and its loop row
-(``signoff run signoff/tia_pair.toml``). The planted fault's patch moved by 21
-lines and was regenerated with the same slip.
+extracted pair), so the two stubs are kept mirror images. RS now drops on
+Metal1 to the substrate tie row below it instead of joining the source bar
+of MP. The pair shrank from 35542 to 29814 um2 and passes DRC, LVS and its
+loop row (``signoff run signoff/tia_pair.toml``). The planted fault's patch
+moved by 20 lines and was regenerated with the same slip.
 
 7.8 Coupling to the replica input
 ---------------------------------
 The extraction gives the replica input 0.28 fF to vbp, whose Metal5 riser
 runs down the gap between the halves, and the signal input none. vbp follows
-vccs, so this alone gives about 9 uA/V at 5 GHz. It is left as drawn, within
-the margin of every corner but hbt_slow_hot.
+vccs, so this alone gives about 9 uA/V at 5 GHz (computed). Removing it from
+the extracted netlist moved the supply figure at tt by about 1 uA/V (scratch
+run), so it is left as drawn.
 
 8. Real-number model
 ====================

@@ -47,31 +47,32 @@ and the replica, and its bandwidth at ss_hot was 6.1 GHz with Rf at 1.1 kohm
 (Design failures, section 2.3). At 800 ohm one half reaches 10.9 GHz at ss_hot in
 the sweep, and the first channel reached 9.5 GHz (signoff run, schematic).
 The transimpedance lost with the lower Rf is made up in the post-amplifier.
-RF is now 2.84 um long, 1 % more than swept, to make up the loss of the
-replica filter.
+RF is 2.84 um long, 1 % more than swept. It made up the loss of a replica
+filter that has since been removed, and was kept as drawn.
 
 4. Error budget
 ===============
 
 The budget below follows from the chosen point. The half's noise is the sweep
-figure, and the channel figures are from ``signoff run signoff/channel.toml``
-with tia_pair as its extracted layout. The replica's output is filtered at 310
-MHz (Design review, T7), so the replica half no longer adds its own noise
-in quadrature with the signal half, and the remainder is the quadrature
-difference between the channel and one half.
+figure, and the channel figures are from ``signoff sim`` of the noise and ac
+benches with tia_pair as its extracted layout. The replica's output goes
+unfiltered to the post-amplifier, so that supply ripple cancels between the
+halves (Design failures, section 2.10). The replica half therefore adds its
+own noise in quadrature with the signal half, and the remainder is the
+quadrature difference between the channel and one half.
 
 =============================================  ===========  ================
 Quantity                                       Value        Source
 =============================================  ===========  ================
 Noise of one half, Nx 10, Rf 800, ss_hot, 85 C 0.756 uA     sweep
-Channel at ss_hot, 25 uA mean, 85 C            0.898 uA     signoff run
-Sinks, post-amplifier, bias, filtered replica  0.48 uA      computed
+Channel at ss_hot, 25 uA mean, 85 C            1.221 uA     signoff sim
+Replica, sinks, post-amplifier, bias           0.96 uA      computed
 Limit, stretch goal                            1.6, 1.2 uA  specification
-Channel bandwidth, worst (ss_hot)              7.43 GHz     signoff run
-Transimpedance, worst (ss_hot)                 66.35 dBohm  signoff run
+Channel bandwidth, worst (ss_hot)              7.28 GHz     signoff sim
+Transimpedance, worst (ss_hot)                 66.42 dBohm  signoff sim
 =============================================  ===========  ================
 
 The drawn pair's wiring and the larger feedback capacitor CF that restores
 its loop margin take the bandwidth at ss_hot from 8.80 GHz on the schematic to
-7.43 GHz, so the bandwidth stretch goal is missed there (Design failures,
-section 7.6).
+7.43 GHz, and the unfiltered replica to 7.28 GHz, so the bandwidth stretch
+goal is missed there (Design failures, sections 2.10 and 7.6).
