@@ -68,8 +68,8 @@ N 100 280 400 280 {lab=xr}
 N 400 280 400 400 {lab=xr}
 N 400 400 480 400 {lab=xr}
 T {xr: replica output unfiltered. Near the TIA loop's crossover x follows
-vccs by up to 0.84 at 5 GHz, and only the replica itself tracks that in
-magnitude and phase. A filter to vee, vccs or both let the ripple through} 520 300 0 0 0.2 0.2 {}
+vccs in a way that only the replica itself tracks in magnitude and phase.
+A filter to vee, vccs or both let the ripple through} 520 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=CREP model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 0 520 0 0 {name=QSP model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 20 620 0 0 {name=RSP w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
