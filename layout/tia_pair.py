@@ -231,6 +231,7 @@ def draw_tia(cell):
     rkp  = resistor(cell, "rppd", 2, 1.2, -44.0, 38.0)
     rs   = resistor(cell, "rppd", 1, 1.28, -45.5, 41.5)
     rbp  = resistor(cell, "rhigh", 0.5, 30, -1.75, 37.0)
+    rq   = resistor(cell, "rppd", 10, 0.77, -38.0, 113.2)
 
     mp   = pmos(cell, 500, 1, 25, -38.5, 38.5)
 
@@ -239,6 +240,7 @@ def draw_tia(cell):
     cbp   = mim(cell, 30, 30, -32.0, 82.0)
     ccas  = mim(cell, 20, 20, -67.0, 37.0)
     ccasf = mim(cell, 20, 20, -67.0, 61.0)
+    cq    = mim(cell, 32, 32, -39.0, 116.0)
 
     Device(cell, "ptap1", {"w": "57u", "l": "0.5u"}, -59.0, -0.8)
     Device(cell, "ptap1", {"w": "45u", "l": "0.5u"}, -47.0, 33.4)
@@ -351,15 +353,13 @@ def draw_tia(cell):
     for x in (-29.0, -21.0, -14.0):
         via(cell, x, VCC_Y, "Metal1", "Metal4", 2)
     via(cell, -8.5, rc.ends[1][1] + 0.2, "Metal1", "Metal3")
-    vwire(cell, "Metal3", -8.5, rc.ends[1][1] + 0.2, VCC_Y, 0.6)
-    via(cell, -8.5, VCC_Y, "Metal3", "Metal4")
 
     strip_vias(cell, mp.strips[0::2], 42.1)
     hwire(cell, "Metal2", 42.1, mp.strips[0][0] - 0.2, mp.strips[-1][2] + 0.2, 0.8)
     for x in (-36.0, -24.0, -12.0):
         via(cell, x, 42.1, "Metal2", "Metal4")
         vwire(cell, "Metal4", x, VCC_Y, 42.1, 0.8)
-    vwire(cell, "Metal4", -36.0, 42.1, cbp.bottom[1] + 0.5, 0.8)
+    vwire(cell, "Metal4", -36.0, 42.1, centre(rq.ends[0])[1], 0.8)
     via(cell, -36.0, cbp.bottom[1] + 0.5, "Metal4", "Metal5")
     rect(cell, "Metal5", -36.4, cbp.bottom[1], cbp.bottom[0], cbp.bottom[1] + 0.9)
 
@@ -370,6 +370,18 @@ def draw_tia(cell):
             via(cell, x, centre(tap)[1], "Metal1", "Metal3")
             via(cell, x, 42.1, "Metal2", "Metal3")
             vwire(cell, "Metal3", x, 42.1, centre(tap)[1], 0.6)
+
+    # vccl: RC up the Metal3 riser to CQ, and through RQ to vccs
+    vwire(cell, "Metal3", -8.5, rc.ends[1][1] + 0.2, 114.1, 0.6)
+    via(cell, -8.5, 114.1, "Metal3", "TopMetal1")
+    rect(cell, "TopMetal1", -9.32, 114.1, -7.68, cq.top[1] + 1.0)
+    via(cell, -36.0, centre(rq.ends[0])[1], "Metal1", "Metal4")
+    via(cell, -31.0, centre(rq.ends[1])[1], "Metal1", "TopMetal1")
+    rect(cell, "TopMetal1", -31.82, centre(rq.ends[1])[1], -30.18, cq.top[1] + 1.0)
+
+    # CQ bottom plate to the vee plate of CCASF
+    rect(cell, "Metal5", -48.0, ccasf.bottom[3] - 0.6, -46.8, 117.5)
+    rect(cell, "Metal5", -48.0, 116.5, cq.bottom[0] + 0.5, 117.5)
 
     # xsh: RS to the CS bottom plate
     via(cell, -45.0, 43.5, "Metal1", "Metal5")

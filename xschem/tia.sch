@@ -166,7 +166,15 @@ when Q2 is cut off} 1960 -170 0 0 0.2 0.2 {}
 T {QF/RFE: 1 mA follower sink at 0.2 V} 1960 40 0 0 0.2 0.2 {}
 N 480 -220 480 -500 {lab=vccs}
 N 600 -150 600 -500 {lab=vccs}
-N 1120 -250 1120 -500 {lab=vccs}
+N 1120 -250 1120 -300 {lab=vccl}
+N 1120 -300 1230 -300 {lab=vccl}
+N 1120 -360 1120 -500 {lab=vccs}
+C {sg13g2_pr/rppd.sym} 1120 -330 0 0 {name=RQ w=10e-6 l=0.77e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1230 -270 0 0 {name=CQ model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1230 -240 0 0 {name=l19 lab=vee}
+C {lab_wire.sym} 1180 -300 0 0 {name=l20 lab=vccl}
+T {RQ/CQ: 20 ohm and 1.5 pF, a 5 GHz supply filter for RC,
+so that less ripple reaches x. RC loses 30 mV} 760 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 -390 0 0 {name=l18 lab=vee}
 N 1620 -330 1620 -500 {lab=vccs}
 N -760 -500 480 -500 {lab=vccs}
