@@ -150,13 +150,13 @@ combine them with the kit's process corners.
    * - Ripple on VCC, rms, 1 to 5 GHz
      -
      -
-     - 0.94
+     - 1.3
      - mV
 
 The ripple limits keep the input-referred current of the ripple at 90 nA
 rms, one tenth of 0.9 uA rms, which lies below the input noise at tt and at
 ss_hot (1.14 and 1.22 uA at 85 C, noise bench). The input-referred rejection
-is at most 20.6 uA/V from 1 MHz to 1 GHz and 95.0 uA/V from 1 to 5 GHz, the
+is at most 20.6 uA/V from 1 MHz to 1 GHz and 67.7 uA/V from 1 to 5 GHz, the
 latter at hbt_slow_hot and 5 GHz (supply bench, extracted pair, section 6),
 and 90 nA divided by each gives the limit. Ripple on the photodiode's
 cathode is a separate matter (section 8.1).

@@ -141,26 +141,35 @@ more on the replica input gave 66 uA/V at hbt_slow_hot and 92 uA/V at tt.
 The corners of CREP and of the photodiode are independent, so no fixed size
 helps at bcs and at wcs at once.
 
-The ripple on x itself was cut instead. RS, the resistor of the RS and CS
-load, returned to vccs, and above the loop's crossover it carried the supply
-onto x. It now returns to vee, which is the same load for the signal. The
-table gives the worst figure from 1 MHz to 5 GHz at each corner in uA/V, with
-the filter, without it, and without it with RS at vee (supply bench,
-extracted pair, 0 and 200 uA).
+The ripple on x itself was cut instead, which shrinks every difference
+between the halves alike. RS, the resistor of the RS and CS load, returned to
+vccs, and above the loop's crossover it carried the supply onto x. It now
+returns to vee, which is the same load for the signal. That left 95.0 uA/V
+at hbt_slow_hot, so RC, which carries 1.5 mA and must return to the supply,
+now takes it through RQ and CQ, 20 ohm and 1.5 pF in each half, at 30 mV
+less across RC. The table gives the worst figure from 1 MHz to 5 GHz at each
+corner in uA/V, with the filter, without it, with RS at vee, and with RQ and
+CQ as well (supply bench, extracted pair, 0 and 200 uA).
 
-============  ==========  ==========  ==========
-Corner        Filter      No filter   RS at vee
-============  ==========  ==========  ==========
-tt            909.2       59.6        43.6
-ss_hot        1146.4      71.7        48.1
-ss_cold       958.3       63.6        43.6
-ff_cold       714.0       85.3        60.2
-hbt_slow_hot  1204.4      137.7       95.0
-============  ==========  ==========  ==========
+============  ==========  ==========  ==========  ==========
+Corner        Filter      No filter   RS at vee   RQ and CQ
+============  ==========  ==========  ==========  ==========
+tt            909.2       59.6        43.6        31.6
+ss_hot        1146.4      71.7        48.1        30.4
+ss_cold       958.3       63.6        43.6        28.4
+ff_cold       714.0       85.3        60.2        44.6
+hbt_slow_hot  1204.4      137.7       95.0        67.7
+============  ==========  ==========  ==========  ==========
 
-The margin at hbt_slow_hot is small. A filter of 20 ohm and 1.5 pF between
-vccs and RC in each half gave 68 uA/V there and 32 uA/V at tt in scratch runs
-on the extracted pair, for about 30 mV less across RC, and is not drawn.
+Up to 10 GHz the worst is now 131.7 uA/V, at ff_cold (supply bench,
+printed without a row). RQ and CQ add their impedance to RC in the signal
+half, which takes the bandwidth at ss_hot from 7.28 to 7.20 GHz, the worst
+peaking from 0.70 to 0.79 dB (ss_cold) and the worst TIA loop margin from
+56.4 to 55.6 degrees (hbt_slow_hot), all from the ac and tia_loop benches on
+the extracted pair. Shorting RQ or leaving out CQ in the extracted netlist
+each gave back about half of the bandwidth (scratch ac, ss_hot). The noise
+is unchanged at 1.222 uA (ss_hot, 25 uA), and the start-up at 1 mA at
+hbt_slow_hot still ends 1.22 uA from 0 (startup bench, extracted).
 
 2.12 Degeneration of the high-current sink
 ------------------------------------------
@@ -548,9 +557,12 @@ cancellation quickly: 5 fF more on xr raised the supply figure at tt from 57
 to 68 uA/V, and 20 fF to 122 uA/V (scratch runs of the supply deck on the
 extracted pair), so the two stubs are kept mirror images. RS now drops on
 Metal1 to the substrate tie row below it instead of joining the source bar
-of MP. The pair shrank from 35542 to 29814 um2 and passes DRC, LVS and its
-loop row (``signoff run signoff/tia_pair.toml``). The planted fault's patch
-moved by 20 lines and was regenerated with the same slip.
+of MP. CQ sits above CBP in each half, its bottom plate joined on Metal5 to
+the vee plate of CCASF, and the riser from RC ends below CQ, because a via
+stack through the bottom plate would join vccl to vee. The pair went from
+35542 to 34969 um2 and passes DRC, LVS and its loop row (``signoff run
+signoff/tia_pair.toml``). The planted fault's patch moved by 8 lines and was
+regenerated with the same slip.
 
 7.8 Coupling to the replica input
 ---------------------------------

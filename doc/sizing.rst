@@ -65,14 +65,15 @@ quadrature difference between the channel and one half.
 Quantity                                       Value        Source
 =============================================  ===========  ================
 Noise of one half, Nx 10, Rf 800, ss_hot, 85 C 0.756 uA     sweep
-Channel at ss_hot, 25 uA mean, 85 C            1.221 uA     signoff sim
+Channel at ss_hot, 25 uA mean, 85 C            1.222 uA     signoff sim
 Replica, sinks, post-amplifier, bias           0.96 uA      computed
 Limit, stretch goal                            1.6, 1.2 uA  specification
-Channel bandwidth, worst (ss_hot)              7.28 GHz     signoff sim
-Transimpedance, worst (ss_hot)                 66.42 dBohm  signoff sim
+Channel bandwidth, worst (ss_hot)              7.20 GHz     signoff sim
+Transimpedance, worst (ss_hot)                 66.43 dBohm  signoff sim
 =============================================  ===========  ================
 
 The drawn pair's wiring and the larger feedback capacitor CF that restores
 its loop margin take the bandwidth at ss_hot from 8.80 GHz on the schematic to
-7.43 GHz, and the unfiltered replica to 7.28 GHz, so the bandwidth stretch
-goal is missed there (Design failures, sections 2.10 and 7.6).
+7.43 GHz, and the unfiltered replica with the supply filter of RC to 7.20
+GHz, so the bandwidth stretch goal is missed there (Design failures, sections
+2.10, 2.11 and 7.6).
