@@ -190,7 +190,8 @@ none           1.704 uA       1.907 uA     1.22 uA           47.9 us
 The noise falls by up to 19 %, but the drop across RSB comes out of the sink
 range, which is shortest at hbt_slow_hot. With 100 ohm the residue at 1 mA
 there rose from 1.22 to 6.25 uA against the 10 uA row, and the start-up at
-1 mA took 75.6 us at ss_hot and 76.2 us at ss_cold. A drawn RSB of 100 ohm
+1 mA took 75.6 us at ss_hot and 76.2 us at ss_cold, where the worst of the
+channel had been 59.7 us (signoff run of signoff/channel.toml, extracted). A drawn RSB of 100 ohm
 (5 um by 1.92 um beside QSB) passed DRC and LVS in the same scratch copy.
 QSB stays without degeneration, because the noise it saves at 500 uA and
 1 mA costs sink range and start-up time.
@@ -549,8 +550,8 @@ degrees, 0.52 dB and 7.43 GHz at ss_hot on the extracted pair. The bandwidth
 stretch goal of 8 GHz is missed there, and a CF of 1.9 um still gave only 7.86
 GHz, with 1.2 dB of peaking.
 
-7.7 Redraw without the replica filter
--------------------------------------
+7.7 Redraw for supply rejection
+-------------------------------
 RXF and the 36 um CXF above the halves were taken out, and xs and xr now leave
 the halves on mirrored Metal3 stubs. At 5 GHz a load on xr alone spoils the
 cancellation quickly: 5 fF more on xr raised the supply figure at tt from 57

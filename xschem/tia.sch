@@ -126,7 +126,7 @@ for signal range} 920 -300 0 0 0.2 0.2 {}
 T {RS/CS: 400 ohm and 2.4 pF,
 RF load 235 ohm. CS top plate on x,
 so its bottom-plate load sits on xsh.
-RS returns to vee: to vccs it put
+RS returns to vee, since to vccs it put
 supply ripple on x above the loop crossover} 1390 -480 0 0 0.2 0.2 {}
 T {CCAS/CCASF: 0.6 pF bypass
 of the cascode bases} 900 110 0 0 0.2 0.2 {}
