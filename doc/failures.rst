@@ -169,7 +169,10 @@ peaking from 0.70 to 0.79 dB (ss_cold) and the worst TIA loop margin from
 the extracted pair. Shorting RQ or leaving out CQ in the extracted netlist
 each gave back about half of the bandwidth (scratch ac, ss_hot). The noise
 is unchanged at 1.222 uA (ss_hot, 25 uA), and the start-up at 1 mA at
-hbt_slow_hot still ends 1.22 uA from 0 (startup bench, extracted).
+hbt_slow_hot still ends 1.22 uA from 0 (startup bench, extracted). The
+offset at tt is -3.14 to 3.39 uA, mean plus and minus 3 sigma of 40 samples,
+against -4.11 to 4.50 uA with the filter, and the PRBS7 eye at tt and 200 uA
+is 105.6 mV high with 1.32 ps of jitter (offset and eye benches, extracted).
 
 2.12 Degeneration of the high-current sink
 ------------------------------------------
