@@ -170,6 +170,8 @@ the extracted pair. Shorting RQ or leaving out CQ in the extracted netlist
 each gave back about half of the bandwidth (scratch ac, ss_hot). The noise
 is unchanged at 1.222 uA (ss_hot, 25 uA), and the start-up at 1 mA at
 hbt_slow_hot still ends 1.22 uA from 0 (startup bench, extracted). The
+largest V_CE at ff_cold and 1 mA stays at 1.354 V, and 1.420 V at 85 C (vce
+bench and its row vce_hot, extracted). The
 offset at tt is -3.14 to 3.39 uA, mean plus and minus 3 sigma of 40 samples,
 against -4.11 to 4.50 uA with the filter, and the PRBS7 eye at tt and 200 uA
 is 105.6 mV high with 1.32 ps of jitter (offset and eye benches, extracted).
