@@ -14,7 +14,7 @@ SOURCE     := signoff sim, extracted tia_pair, schematics for the other blocks
 CURVES     := build/curves
 CORNERS    := tt ss_hot ss_cold ff_cold hbt_slow_hot
 
-.PHONY: all deps netlist schematics layout plot patterns test eye overload plots noise-table model records datasheet sweep crossed signoff check clean
+.PHONY: all deps netlist schematics layout plot patterns test eye overload plots noise-table supply model records datasheet sweep crossed signoff check clean
 
 all: netlist layout
 
@@ -87,6 +87,17 @@ plots: deps netlist layout
 # input noise over mean photocurrent at 85 C, every corner, into doc/noise_table.rst
 noise-table: netlist layout
 	$(PYTHON) scripts/noise_table.py
+
+# the supply-rejection curve doc/supply_rejection.png, from the supply bench at the five corners
+# signoff sim exits non-zero on a missed row, so the loop goes on, and the
+# script refuses a corner whose run left no figures.
+supply: deps netlist layout
+	-for corner in $(CORNERS); do \
+	    signoff sim signoff/channel.toml supply --corner $$corner -j 2 \
+	        --out $(CURVES)/supply.$$corner; \
+	done
+	$(PYTHON) scripts/plot_supply.py --title "$(SOURCE)" --corners "$(CORNERS)" $(CURVES) \
+	    doc/supply_rejection.png
 
 # the overload record at tt on the extracted pair; no row of the specification reads it
 overload: deps netlist layout

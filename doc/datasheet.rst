@@ -15,8 +15,9 @@ The input stage is a shunt-feedback amplifier built from a cascoded npn13G2
 common emitter and an emitter follower, with an rppd feedback resistor of
 800 ohm and a small cap_cmim across it. A matched replica of the stage, whose
 input carries a 0.25 pF cap_cmim in place of the photodiode, makes the pair
-pseudo-differential. Its output is filtered at 310 MHz so that it adds no
-noise. An offset loop senses the output and sinks the mean photocurrent at
+pseudo-differential. Its output goes unfiltered to the post-amplifier, so
+that ripple on VCC cancels between the halves. An offset loop senses the
+output and sinks the mean photocurrent at
 the signal input, so the output rests at 0 V differential, which is the
 decision threshold of the next stage. A cascoded post-amplifier and a
 back-terminated cascoded driver follow. The sink current is limited near
@@ -31,7 +32,7 @@ The block diagram below shows the signal path and the offset loop.
             | vsink                                                                  |
   PD   IN   v                                                                        |
  ---->--[ tia, signal half  ]--xs------------->+----------+   +----------------+  OUTP/OUTN
-        [ tia, replica half ]--xrf-[RXF,CXF]-xr>| postamp  |-->| driver, 50 ohm |--+--> 100 ohm
+        [ tia, replica half ]--xr-------------->| postamp  |-->| driver, 50 ohm |--+--> 100 ohm
          (0.25 pF cap_cmim)                     +----------+   +----------------+
   IREF, EN --> [ bias: reference, cascode and sink biases, EN buffer, supply header ]
 
@@ -141,6 +142,24 @@ combine them with the kit's process corners.
      - 0.25, 10
      -
      - pF, ohm
+   * - Ripple on VCC, rms, 1 MHz to 1 GHz
+     -
+     -
+     - 4.3
+     - mV
+   * - Ripple on VCC, rms, 1 to 5 GHz
+     -
+     -
+     - 1.3
+     - mV
+
+The ripple limits keep the input-referred current of the ripple at 90 nA
+rms, one tenth of 0.9 uA rms, which lies below the input noise at tt and at
+ss_hot (1.14 and 1.22 uA at 85 C, noise bench). The input-referred rejection
+is at most 20.6 uA/V from 1 MHz to 1 GHz and 67.7 uA/V from 1 to 5 GHz, the
+latter at hbt_slow_hot and 5 GHz (supply bench, extracted pair, section 6),
+and 90 nA divided by each gives the limit. Ripple on the photodiode's
+cathode is a separate matter (section 8.1).
 
 The corners are tt (2.5 V, 27 C), ss_hot (ss at 2.375 V and 85 C), ss_cold
 (ss at 2.375 V and -20 C) and ff_cold (ff at 2.625 V and -20 C), all with the
@@ -289,6 +308,15 @@ is set by the offset loop and moves with the photocurrent, which sets the
 sinks' conductance.
 
 .. image:: zt_corners.png
+
+The rejection of ripple on VCC, referred to the input, is shown below at the
+five corners at 200 uA (``make supply``, supply bench). The ripple is on VCC
+alone, while the photodiode's cathode, IREF and EN are fed from a clean
+supply. The two halves cancel the ripple below 1 GHz. Above it the figure
+rises as the TIA loop runs out of gain, and the input capacitances of the two
+halves, which follow different corners, no longer match.
+
+.. image:: supply_rejection.png
 
 The input noise density at 85 C is shown below for tt and for the corner with
 the highest integrated noise (``make plots``, noise bench, estimated from

@@ -8,15 +8,15 @@ T {--------------------------------------------------------
 tia.sch  Shunt-feedback TIA half, cascoded CE with follower
 --------------------------------------------------------} -760 -760 0 0 0.4 0.4 {}
 C {iopin.sym} -760 200 0 1 {name=p1 lab=in}
-C {iopin.sym} 1480 -60 0 0 {name=p2 lab=x}
-C {iopin.sym} 1690 -40 0 0 {name=p3 lab=e}
-C {iopin.sym} -300 0 0 0 {name=p4 lab=f}
-C {iopin.sym} 960 -160 0 1 {name=p5 lab=vcas}
-C {iopin.sym} 1440 -300 0 1 {name=p6 lab=vcasf}
-C {iopin.sym} 400 20 0 1 {name=p7 lab=vbp}
-C {iopin.sym} 1500 30 0 1 {name=p8 lab=vbn}
-C {iopin.sym} -760 -500 0 1 {name=p9 lab=vccs}
-C {iopin.sym} -760 400 0 1 {name=p10 lab=vee}
+C {opin.sym} 1480 -60 0 0 {name=p2 lab=x}
+C {opin.sym} 1690 -40 0 0 {name=p3 lab=e}
+C {ipin.sym} -300 0 0 1 {name=p4 lab=f}
+C {ipin.sym} 960 -160 0 0 {name=p5 lab=vcas}
+C {ipin.sym} 1440 -300 0 0 {name=p6 lab=vcasf}
+C {ipin.sym} 400 20 0 0 {name=p7 lab=vbp}
+C {ipin.sym} 1500 30 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -760 -500 0 0 {name=p9 lab=vccs}
+C {ipin.sym} -760 400 0 0 {name=p10 lab=vee}
 T {--------------------------------------------------------
 Input stage and clamp
 --------------------------------------------------------} -740 -640 0 0 0.3 0.3 {}
@@ -61,7 +61,7 @@ N 260 200 400 200 {lab=kb}
 C {lab_wire.sym} 0 80 0 0 {name=l4 lab=k}
 C {lab_wire.sym} 340 200 0 0 {name=l5 lab=kb}
 T {RF: 800 ohm feedback, loop crossover above 4.5 GHz at ss_hot
-1 % longer than swept, to make up the gain lost to the replica filter} -740 -150 0 0 0.2 0.2 {}
+2.84 um, 1 % longer than swept, as drawn} -740 -150 0 0 0.2 0.2 {}
 T {CF: about 9 fF across RF, a loop zero for phase margin,
 sized on the extracted pair} -740 -80 0 0 0.2 0.2 {}
 T {Q1a/b: Nx 5 each, 4 mA total,
@@ -125,7 +125,9 @@ T {RC: 570 ohm, 1.5 mA through Q1c
 for signal range} 920 -300 0 0 0.2 0.2 {}
 T {RS/CS: 400 ohm and 2.4 pF,
 RF load 235 ohm. CS top plate on x,
-so its bottom-plate load sits on xsh} 1390 -480 0 0 0.2 0.2 {}
+so its bottom-plate load sits on xsh.
+RS returns to vee, since to vccs it put
+supply ripple on x above the loop crossover} 1390 -480 0 0 0.2 0.2 {}
 T {CCAS/CCASF: 0.6 pF bypass
 of the cascode bases} 900 110 0 0 0.2 0.2 {}
 T {RCAS: 3 k keeps an overloaded half
@@ -164,8 +166,16 @@ when Q2 is cut off} 1960 -170 0 0 0.2 0.2 {}
 T {QF/RFE: 1 mA follower sink at 0.2 V} 1960 40 0 0 0.2 0.2 {}
 N 480 -220 480 -500 {lab=vccs}
 N 600 -150 600 -500 {lab=vccs}
-N 1120 -250 1120 -500 {lab=vccs}
-N 1340 -390 1340 -500 {lab=vccs}
+N 1120 -250 1120 -300 {lab=vccl}
+N 1120 -300 1230 -300 {lab=vccl}
+N 1120 -360 1120 -500 {lab=vccs}
+C {sg13g2_pr/rppd.sym} 1120 -330 0 0 {name=RQ w=10e-6 l=0.77e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1230 -270 0 0 {name=CQ model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1230 -240 0 0 {name=l19 lab=vee}
+C {lab_wire.sym} 1180 -300 0 0 {name=l20 lab=vccl}
+T {RQ/CQ: 20 ohm and 1.5 pF, a 5 GHz supply filter for RC,
+so that less ripple reaches x. RC loses 30 mV} 760 -420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 -390 0 0 {name=l18 lab=vee}
 N 1620 -330 1620 -500 {lab=vccs}
 N -760 -500 480 -500 {lab=vccs}
 N 480 -500 600 -500 {lab=vccs}

@@ -8,8 +8,9 @@ differential input of the limiting amplifier that follows.
 Each half of the input stage is a cascoded npn13G2 common emitter with an
 emitter follower inside the feedback loop, an rppd feedback resistor and a
 small cap_cmim across it. A matched replica half, whose input carries a
-0.25 pF cap_cmim, makes the pair pseudo-differential, and its output is
-low-pass filtered at 310 MHz so that it adds no noise. An offset loop with an
+0.25 pF cap_cmim, makes the pair pseudo-differential, and its output goes
+unfiltered to the post-amplifier, so that supply ripple cancels between the
+halves. An offset loop with an
 sg13_hv error amplifier and a cap_cmim integrator sinks the mean photocurrent
 at the signal input, so the output sits at 0 V differential, the threshold of
 the next stage. The sink current is limited near 1.45 mA by a current mirror,
@@ -21,7 +22,7 @@ cascoded, back-terminated 50 ohm driver follow.
             | vsink                                                                  |
   PD   IN   v                                                                        |
  ---->--[ tia, signal half  ]--xs------------->+----------+   +----------------+  OUTP/OUTN
-        [ tia, replica half ]--xrf-[RXF,CXF]-xr>| postamp  |-->| driver, 50 ohm |--+--> 100 ohm
+        [ tia, replica half ]--xr-------------->| postamp  |-->| driver, 50 ohm |--+--> 100 ohm
          (0.25 pF cap_cmim)                     +----------+   +----------------+
   IREF, EN --> [ bias: reference, cascode and sink biases, EN buffer, supply header ]
 ```
@@ -148,6 +149,7 @@ The other targets are listed below.
 | `make plots` | runs the ac, noise and eye benches at the five corners and draws the datasheet curves doc/zt_corners.png, doc/noise_density.png, doc/eye_worst.png and doc/eye_tt.png |
 | `make crossed STAGE=name` | runs every bench once at the seven crossed corners and writes doc/crossed/name.csv; `CROSSED_FLAGS=--schematic` runs the pair from its schematic, and `--bench NAME` in it runs one bench |
 | `make sweep` | repeats the sizing sweep of Q1 and Rf (Sizing of the input stage, section 1) |
+| `make supply` | runs the supply bench at the five corners and draws doc/supply_rejection.png, the rejection of VCC ripple referred to the input |
 | `make overload` | runs the overload record (a 2 mApp burst inside a 50 uApp PRBS7 stream at 1 mA) at tt on the extracted pair and prints its figures (Overload of the transistor-level channel) |
 | `make model` | runs the bench model at tt: block runs, fit and the model's own bandwidth in Icarus |
 | `make records` | runs the bench model_records at tt (fit with noise and offset, PRBS31 and overload records) and draws doc/model_prbs31_eye.png and doc/overload_record.png beside the record of `make overload` |
