@@ -5,11 +5,11 @@
 
 ipd     vcc  pda  dc 0
 ven     enx  0    {vdd}
-xdut    in outp outn iref en vcc 0 e e er er vs vs rfc rfd channel_open
+xdut    in outp outn iref en vcc 0 e e er er sink sink collector emitter channel_open
 
-* probe between the collector of Q1 (rfc) and the emitter of Q9 (rfd)
-vprobe  rfc  rfd  dc 0 ac 0
-iprobe  0    rfc  dc 0 ac 0
+* probe between the collector of Q1 and the emitter of Q9
+vprobe  collector emitter   dc 0 ac 0
+iprobe  0         collector dc 0 ac 0
 
 .control
 set num_threads=1
@@ -21,9 +21,9 @@ alter iprobe acmag=1
 ac dec 40 1e3 50e9
 
 * loop gain from the two runs
-let va = ac1.v(rfc)
+let va = ac1.v(collector)
 let ia = ac1.i(vprobe)
-let vb = ac2.v(rfc)
+let vb = ac2.v(collector)
 let ib = ac2.i(vprobe)
 let loop  = -1/(1-1/(2*(ia*vb-va*ib)+va+ib))
 let gain  = db(loop)

@@ -5,11 +5,11 @@
 
 ipd     vcc  pda  dc {iavg}
 ven     enx  0    {vdd}
-xdut    in outp outn iref en vcc 0 e e er er vso vsi ref ref channel_open
+xdut    in outp outn iref en vcc 0 e e er er loop_output sink_drive ref ref channel_open
 
-* probe between the loop output (vso) and the sink drive (vsi)
-vprobe  vso  vsi  dc 0 ac 0
-iprobe  0    vso  dc 0 ac 0
+* probe between the loop output and the sink drive
+vprobe  loop_output sink_drive  dc 0 ac 0
+iprobe  0           loop_output dc 0 ac 0
 
 .control
 set num_threads=1
@@ -21,9 +21,9 @@ alter iprobe acmag=1
 ac dec 40 1 10e9
 
 * loop gain from the two runs
-let va = ac1.v(vso)
+let va = ac1.v(loop_output)
 let ia = ac1.i(vprobe)
-let vb = ac2.v(vso)
+let vb = ac2.v(loop_output)
 let ib = ac2.i(vprobe)
 let loop  = -1/(1-1/(2*(ia*vb-va*ib)+va+ib))
 let gain  = db(loop)

@@ -5,11 +5,11 @@
 
 ipd     vcc  pda  dc 0
 ven     enx  0    {vdd}
-xdut    in outp outn iref en vcc 0 es fs er er vs vs ref ref channel_open
+xdut    in outp outn iref en vcc 0 follower feedback er er sink sink ref ref channel_open
 
-* probe between the follower (es) and the feedback resistor (fs)
-vprobe  es   fs   dc 0 ac 0
-iprobe  0    es   dc 0 ac 0
+* probe between the signal follower and its feedback resistor
+vprobe  follower feedback dc 0 ac 0
+iprobe  0        follower dc 0 ac 0
 
 .control
 set num_threads=1
@@ -21,9 +21,9 @@ alter iprobe acmag=1
 ac dec 40 1e6 500e9
 
 * loop gain from the two runs
-let va = ac1.v(es)
+let va = ac1.v(follower)
 let ia = ac1.i(vprobe)
-let vb = ac2.v(es)
+let vb = ac2.v(follower)
 let ib = ac2.i(vprobe)
 let loop  = -1/(1-1/(2*(ia*vb-va*ib)+va+ib))
 let gain  = db(loop)

@@ -381,6 +381,23 @@ value. The transient adds about 10 s of CPU time to a run. The worst
 bandwidth is 7.16 GHz at ss_hot and 200 uA, against 7.43 GHz with the 100 MHz
 reference (``signoff sim`` of the ac bench, tia_pair extracted).
 
+3.10 Start-up of the samples that lose their operating point
+------------------------------------------------------------
+Samples 2 and 16 of the offset bench at the crossing ff_hot_lv, which lose
+the DC operating point (section 3.6), were started through EN as the startup
+bench does it, at 200 uA with the extracted pair (scratch runs of the startup
+deck with the mismatch sections and seeds 2 and 16). Both settle in 30.5 and
+29.6 us with a step transimpedance of 65.83 and 65.88 dBohm, and end 0.56 and
+-2.42 uA from zero, input-referred. The state of almost no transimpedance seen
+in section 3.6 was reached only by ngspice's transient operating point, not
+by a start-up through EN. A start with EN tied to a VCC that ramps from zero
+could not be simulated: with a 20 us ramp (seeds 1, 2 and 16), and again
+with a 50 us ramp, relaxed tolerances and a 5 ns step limit (seeds 1 and 16),
+ngspice stopped with "timestep too small" in the replica's clamp transistor
+QK at 1.2 and 1.1 V of VCC (scratch runs, before the replica filter was
+removed). The datasheet therefore asks for EN to rise after
+VCC is in range.
+
 4. Offset loop and sinks
 ========================
 
@@ -521,6 +538,19 @@ Taking gain from a smaller RD raised the post-amplifier's input capacitance to
 negative input conductance (-1.1 mS at 30 GHz), and the TIA loop margin fell
 from 47.65 to 47.18 degrees at ss_cold (tia_loop bench). The gain now comes
 from RL, and the input pair is Nx 3 (48.42 degrees).
+
+5.9 Bandwidth against the low-frequency level
+---------------------------------------------
+With the bandwidth read against the low-frequency level of a transient
+(section 3.9) and the replica unfiltered with RQ and CQ (sections 2.10 and
+2.11), ss_hot fell to 6.95 GHz at 200 uA (ac bench, extracted pair), below the
+7 GHz of the specification. A larger peaking capacitor CD of the
+post-amplifier restores it, and the peaking at ss_cold, which is the highest,
+limits how far. CD of 12 um square gave 7.33 GHz but 1.06 dB of peaking, and
+11 um gave 7.13 GHz with 1.01 dB at ss_cold. CD is now 10.6 um square, which
+gives 7.05 GHz at ss_hot and 0.92 dB of peaking at ss_cold (ac bench at the
+five corners), with the TIA loop margin at 55.5 degrees at worst (tia_loop
+bench). The margin on the bandwidth row is now under 1 %.
 
 6. Benches and extractors
 =========================
