@@ -14,17 +14,19 @@ SOURCE     := signoff sim, extracted tia_pair, schematics for the other blocks
 CURVES     := build/curves
 CORNERS    := tt ss_hot ss_cold ff_cold hbt_slow_hot
 
-.PHONY: all deps netlist schematics layout plot patterns test eye overload plots noise-table supply model records datasheet sweep crossed signoff check clean
+.PHONY: help all deps netlist schematics layout plot patterns test eye overload plots noise-table supply model records datasheet sweep crossed signoff check clean
 
-all: netlist layout
+all: netlist layout ## netlists of every sheet and the drawn pair (default)
+# ---------------------------------------------------------------- help
+help: ## lists the targets
+	@grep -E '^[a-z][a-z-]*:.*## ' $(MAKEFILE_LIST) | awk 'BEGIN {FS = ":.*## "}; {printf "  %-12s %s\n", $$1, $$2}'
 
 # ---------------------------------------------------------------- set-up
-deps:
+deps: ## installs the Python packages of the extractors and plots
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib numpy
 
 # ---------------------------------------------------------------- schematics
-netlist: $(NETLISTS)
-
+netlist: $(NETLISTS) ## netlists every xschem sheet into build/netlist
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
@@ -41,7 +43,7 @@ build/netlist/plain/%.spice: build/netlist/%.spice
 # ImageMagick's own SVG reader gives up ("nested too deeply") past a few hundred classed
 # shapes, so the junction dots get a plain fill. The kit's unevaluated R= expressions
 # run across the sheet and are dropped.
-schematics:
+schematics: ## rewrites doc/tia_schematic.png from the tia sheet
 	@mkdir -p build/doc
 	cd xschem && xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
 	    --command 'xschem print svg $(CURDIR)/build/doc/tia.svg 2000 760 -900 -800 2400 440' tia.sch
@@ -49,35 +51,34 @@ schematics:
 	    magick -font DejaVu-Sans svg:- -colors 32 doc/tia_schematic.png
 
 # ---------------------------------------------------------------- layout
-layout: build/gds/tia_pair.gds
-
+layout: build/gds/tia_pair.gds ## draws build/gds/tia_pair.gds
 build/gds/tia_pair.gds: layout/tia_pair.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/tia_pair.py -rd out=$@
 
 # the committed picture of the drawn pair
-plot: build/gds/tia_pair.gds
+plot: build/gds/tia_pair.gds ## rewrites doc/tia_pair_layout.png from the drawn pair
 	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd cell=tia_pair -rd png=doc/tia_pair_layout.png \
 	    -rd width=800 -rd height=1000
 
 # ---------------------------------------------------------------- stimuli
 # the pattern files are generated and committed; this rule remakes them
-patterns:
+patterns: ## rewrites the generated PRBS7 and overload stimuli in benches/
 	$(PYTHON) -m easylight.prbs pwl --pattern prbs7 --bits 264 --ui 100e-12 --edge 25e-12 \
 	    --out benches/prbs7.inc
 	$(PYTHON) -m easylight.prbs overload --out benches/overload_record.inc
 
 # ---------------------------------------------------------------- checks
-test: deps
+test: deps ## runs the pytest cases of the extractors and the model
 	$(PYTHON) -m pytest -q tests
 
-eye: deps netlist layout
+eye: deps netlist layout ## main job: typical PRBS7 eye, its figures and doc/eye_tt.png
 	signoff sim signoff/channel.toml eye --corner tt
 	$(PYTHON) scripts/plot_eye.py --title "$(SOURCE)" build/signoff/channel.sim.eye/spec/eye \
 	    doc/eye_tt.png
 
 # Every bench and corner gets its own folder, because signoff sim empties its output first.
-plots: deps netlist layout
+plots: deps netlist layout ## datasheet curves from the ac, noise and eye benches
 	for bench in ac noise eye; do for corner in $(CORNERS); do \
 	    signoff sim signoff/channel.toml $$bench --corner $$corner -j 2 \
 	        --out $(CURVES)/$$bench.$$corner || exit 1; \
@@ -85,13 +86,13 @@ plots: deps netlist layout
 	$(PYTHON) scripts/plot_curves.py --title "$(SOURCE)" $(CURVES) doc
 
 # input noise over mean photocurrent at 85 C, every corner, into doc/noise_table.rst
-noise-table: netlist layout
+noise-table: netlist layout ## noise over mean photocurrent into doc/noise_table.rst
 	$(PYTHON) scripts/noise_table.py
 
 # the supply-rejection curve doc/supply_rejection.png, from the supply bench at the five corners
 # signoff sim exits non-zero on a missed row, so the loop goes on, and the
 # script refuses a corner whose run left no figures.
-supply: deps netlist layout
+supply: deps netlist layout ## supply-rejection curve doc/supply_rejection.png
 	-for corner in $(CORNERS); do \
 	    signoff sim signoff/channel.toml supply --corner $$corner -j 2 \
 	        --out $(CURVES)/supply.$$corner; \
@@ -100,43 +101,43 @@ supply: deps netlist layout
 	    doc/supply_rejection.png
 
 # the overload record at tt on the extracted pair; no row of the specification reads it
-overload: deps netlist layout
+overload: deps netlist layout ## transistors' overload record at tt (about 30 min)
 	signoff sim signoff/channel.toml overload --corner tt -j 2
 	@cat build/signoff/channel.sim.overload/spec/overload/tt/post.log
 
 # the model bench at tt: block runs, fit and the model's own bandwidth
-model: deps netlist layout
+model: deps netlist layout ## model bench at tt: fit and the model's own bandwidth
 	signoff sim signoff/channel.toml model --corner tt -j 2
 
 # the model's PRBS31 and overload records at tt, and their pictures beside
 # the transistors' overload record of make overload
-records: deps netlist layout
+records: deps netlist layout ## model's PRBS31 and overload records at tt, and their pictures
 	signoff sim signoff/channel.toml model_records --corner tt -j 2
 	$(PYTHON) scripts/plot_records.py \
 	    --model build/signoff/channel.sim.model_records/spec/model_records/tt \
 	    --transistors build/signoff/channel.sim.overload/spec/overload/tt/overload.txt
 
-sweep: deps netlist
+sweep: deps netlist ## repeats the sizing sweep of Q1 and Rf
 	$(PYTHON) scripts/sweep.py
 
 # every bench once at each crossed corner; STAGE names the table in doc/crossed,
 # and CROSSED_FLAGS=--schematic runs the drawn pair from its schematic
 STAGE ?= current
-crossed: netlist layout
+crossed: netlist layout ## every bench at the seven crossed corners (STAGE=name)
 	$(PYTHON) scripts/crossed.py $(CROSSED_FLAGS) $(STAGE)
 
-signoff: netlist layout $(NEIGHBOURS)
+signoff: netlist layout $(NEIGHBOURS) ## signoff run on every configuration in signoff/
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the datasheet's generated tables, from the last signoff run of the channel
-datasheet:
+datasheet: ## datasheet tables from the last signoff run of the channel
 	$(PYTHON) scripts/datasheet.py build/signoff/channel/spec/values.csv \
 	    --run "the signoff run of signoff/channel.toml" --model build/signoff/channel/spec/model \
 	    --records build/signoff/channel/spec/model_records
 
-check: netlist test signoff
+check: netlist test signoff ## builds everything, runs the tests and signs off (CI)
 	@echo "---------------- signoff/pending"
 	@cat signoff/pending
 
-clean:
+clean: ## removes build/
 	rm -rf build

@@ -1,5 +1,6 @@
+* ============================================================================
 * ac.sp - transimpedance, bandwidth and low cutoff of the channel
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

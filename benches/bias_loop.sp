@@ -1,5 +1,6 @@
+* ============================================================================
 * bias_loop.sp - phase margin of the bias reference loop, Tian probe
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

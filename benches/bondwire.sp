@@ -1,5 +1,6 @@
-* bondwire.sp - transimpedance with 0.3 nH of bond wire at the input
-* ---------------------------------------------------------------------------
+* ============================================================================
+* bondwire.sp - transimpedance with 0.3 nH of input bond wire
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

@@ -1,5 +1,6 @@
-* eye.sp - PRBS7 eye at 10 Gb/s, 50 uApp about the mean photocurrent
-* ---------------------------------------------------------------------------
+* ============================================================================
+* eye.sp - PRBS7 eye at 10 Gb/s and 50 uApp
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 .include benches/prbs7.inc

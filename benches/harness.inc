@@ -1,5 +1,6 @@
+* ============================================================================
 * harness.inc - photodiode, reference, enable and load of every bench
-* ---------------------------------------------------------------------------
+* ============================================================================
 vcc     vcc  0    {vdd}
 
 * photodiode: 0.25 pF, 10 ohm, cathode at vcc; each deck adds its current

@@ -1,5 +1,6 @@
+* ============================================================================
 * levels.sp - output common mode, input level and standby current
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

@@ -1,5 +1,6 @@
+* ============================================================================
 * noise.sp - input noise current of the channel from .noise
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

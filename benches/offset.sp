@@ -1,5 +1,6 @@
+* ============================================================================
 * offset.sp - input-referred offset with the offset loop closed
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

@@ -1,5 +1,6 @@
+* ============================================================================
 * offset_loop.sp - phase margin of the offset-cancellation loop, Tian probe
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

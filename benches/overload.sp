@@ -1,5 +1,6 @@
-* overload.sp - PRBS7 record with a 2 mApp full-extinction burst at a 1 mA mean
-* ---------------------------------------------------------------------------
+* ============================================================================
+* overload.sp - PRBS7 record with a 2 mApp burst at 1 mA
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 .include benches/overload_record.inc

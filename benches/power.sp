@@ -1,5 +1,6 @@
+* ============================================================================
 * power.sp - supply power of the channel over a PRBS7 burst
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 .include benches/prbs7.inc

@@ -1,5 +1,6 @@
+* ============================================================================
 * startup.sp - settling after EN rises, then a transimpedance step
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

@@ -1,5 +1,6 @@
+* ============================================================================
 * supply.sp - rejection of VCC ripple, referred to the input
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 
 * ripple on the channel's VCC alone

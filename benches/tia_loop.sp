@@ -1,5 +1,6 @@
+* ============================================================================
 * tia_loop.sp - phase margin of the shunt-feedback loop, Tian probe
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

@@ -1,5 +1,6 @@
+* ============================================================================
 * vce.sp - largest npn13G2 V_CE in power-down, start-up, operation and overload
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 .include benches/prbs7.inc

@@ -1,5 +1,6 @@
+* ============================================================================
 * vce_noiref.sp - largest npn13G2 V_CE at power-up with IREF missing
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

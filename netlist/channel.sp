@@ -1,5 +1,6 @@
+* ============================================================================
 * channel.sp - TIA front-end channel above the leaf cells
-* ---------------------------------------------------------------------------
+* ============================================================================
 * Leaf cells (tia_pair, postamp, driver, offset_loop, bias) come from their
 * schematics. Wire loads between blocks are kit cparasitic instances.
 

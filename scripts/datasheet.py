@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# =============================================================================
-# datasheet.py   characteristics table of the datasheet from a signoff run
-# =============================================================================
+# ============================================================================
+# datasheet.py - characteristics table of the datasheet from a signoff run
+# ============================================================================
 """Writes doc/characteristics.rst from the values.csv of a signoff run of
 signoff/channel.toml: minimum, typical (tt) and maximum of every row over
 the corners and conditions that the row ran at. With --model and --records it

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# =============================================================================
+# ============================================================================
 # noise_table.py - input noise over mean photocurrent at 85 C
-# =============================================================================
+# ============================================================================
 """Runs the noise bench through signoff sim at each corner and mean
 photocurrent, at 85 C, and writes doc/noise_table.rst with the photodiode's
 own shot noise over the same band beside the channel's figures."""

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# sweep.py - sizing sweep of Q1 and Rf for the TIA half
+# sweep.py - sizing sweep of Q1 and Rf
 # ============================================================================
 """Sweep Q1's emitter count and Rf against bandwidth and input noise.
 

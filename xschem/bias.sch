@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------
-bias.sch  Bias references, enable buffer and supply header
+bias.sch - bias references, enable buffer and supply header
 --------------------------------------------------------} 0 -1000 0 0 0.4 0.4 {}
 T {----------------------------------------
 Enable buffer and supply header

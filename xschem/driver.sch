@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------
-driver.sch  Back-terminated 50 ohm output driver
+driver.sch - back-terminated 50 ohm output driver
 --------------------------------------------------------} 120 -560 0 0 0.4 0.4 {}
 C {ipin.sym} 200 40 0 0 {name=p1 lab=inp}
 C {ipin.sym} 900 40 2 0 {name=p2 lab=inn}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {-------------------------------------------------
-offset_loop.sch  offset-cancellation loop of the channel
+offset_loop.sch - offset-cancellation loop of the channel
 -------------------------------------------------} 0 -1000 0 0 0.4 0.4 {}
 T {----------------------------------------
 Bias from ibias

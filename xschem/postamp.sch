@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------
-postamp.sch  Post-amplifier, cascoded emitter-coupled pair
+postamp.sch - post-amplifier, cascoded emitter-coupled pair
 --------------------------------------------------------} 0 -1180 0 0 0.4 0.4 {}
 T {----------------------------------------
 Cascode bias

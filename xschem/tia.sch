@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------
-tia.sch  Shunt-feedback TIA half, cascoded CE with follower
+tia.sch - shunt-feedback TIA half, cascoded CE with follower
 --------------------------------------------------------} -760 -760 0 0 0.4 0.4 {}
 C {iopin.sym} -760 200 0 1 {name=p1 lab=in}
 C {opin.sym} 1480 -60 0 0 {name=p2 lab=x}

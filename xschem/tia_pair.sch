@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------
-tia_pair.sch  Signal and replica TIA halves with input sinks
+tia_pair.sch - signal and replica TIA halves with input sinks
 --------------------------------------------------------} -1320 -640 0 0 0.4 0.4 {}
 C {iopin.sym} -1320 -180 0 1 {name=p1 lab=in}
 C {opin.sym} 160 -180 0 0 {name=p2 lab=xs}

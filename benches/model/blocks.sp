@@ -1,5 +1,6 @@
-* blocks.sp - model bench: tia_pair, postamp and driver, each loaded by the next
-* ---------------------------------------------------------------------------
+* ============================================================================
+* blocks.sp - model bench: block transfers, each loaded by the next
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

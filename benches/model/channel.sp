@@ -1,5 +1,6 @@
+* ============================================================================
 * channel.sp - model bench: transfer of the whole channel
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

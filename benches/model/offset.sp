@@ -1,5 +1,6 @@
+* ============================================================================
 * offset.sp - model bench: output offset of one mismatch sample
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 

@@ -1,5 +1,6 @@
-* transfer.sp - model bench: transfer over the full input range, 0 to 2 mA
-* ---------------------------------------------------------------------------
+* ============================================================================
+* transfer.sp - model bench: transfer over 0 to 2 mA
+* ============================================================================
 .include netlist/channel.sp
 .include benches/harness.inc
 
