@@ -14,6 +14,15 @@ iprobe  0           loop_output dc 0 ac 0
 
 .control
 set num_threads=1
+
+* At 1 mA and ff_cold every Newton method fails, and the default 10 us
+* transient fallback ends before the offset loop settles, with no loop gain.
+* Below 50 C the operating point is therefore taken from a 200 us transient
+* from power-on. At 85 C that transient stalls in the HBT self-heating model
+* while Newton converges, so the hot corners keep the default.
+if $temp < 50
+  optran 0 0 0 100n 200u 0
+end
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 1 10e9

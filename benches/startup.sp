@@ -11,7 +11,10 @@ xdut    in outp outn iref en vcc 0 channel
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 gmin=1e-11
+
+* A gmin of 1e-11 stopped the 1 mA run at ss_hot with "timestep too small" in
+* the replica's QK, 1.3 us after EN. 1e-10 carries it and moves no figure.
+option method=gear reltol=1e-4 gmin=1e-10
 tran 20n 251u 0 20n
 
 * transimpedance from the step

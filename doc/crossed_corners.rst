@@ -136,3 +136,23 @@ either netlist. Start values from the end of the converged start-up run
 carried it in a scratch copy of the bench, and the whole burst then gave
 1.346 V (Design failures, section 3.5). The values are not in the project's
 bench, so a rerun of the crossed runs still has no figure there.
+
+6. Start-up after the supply-rejection repair
+=============================================
+
+The replica output filter was removed and RQ and CQ were added to each half
+for supply rejection (Design failures, sections 2.10 and 2.11), and the
+post-amplifier's CD was enlarged (section 5.9 there). The tables above were
+made before these changes and were not run again in full. The start-up bench
+alone was run at the seven crossings on the extracted pair, at 0, 200 uA and
+1 mA, with::
+
+   python3 scripts/crossed.py --bench startup -j 6 startup
+
+Every run starts with the full transimpedance. The table gives the settling
+time judged against the specification's 100 us, and the final output and the
+step transimpedance of each run.
+
+.. csv-table:: Crossed corners, start-up, extracted pair
+   :file: crossed/startup.csv
+   :header-rows: 1

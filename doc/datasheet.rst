@@ -512,6 +512,14 @@ offset loop's integrator is held at its dark point while the bias settles, so
 the channel starts with light on its input. With EN low every block loses its
 supply and the channel draws 7 to 27 nA.
 
+EN must rise after VCC is within its operating range. The start-up through EN
+was run at every locked corner and at the seven crossings (Crossed corners,
+section 6), and at the crossing ff_hot_lv also on two mismatch samples whose
+DC operating point ngspice cannot find; every run ends with the full
+transimpedance. A supply that ramps with EN already high could not be
+simulated, because ngspice stops near 1.1 V of VCC (Design failures, section
+3.10).
+
 9. Overload
 ===========
 

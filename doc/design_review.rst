@@ -254,3 +254,113 @@ layout and the other blocks as schematics, unless a scratch run is named.
 
 The driver is now cascoded, which reverses the fix of R2. Its tail still sits
 at 0.97 V at ss_cold, because the pair is fed 0.43 V below vccs.
+
+4. Review of the signed-off channel
+===================================
+
+The signed-off channel, with tia_pair extracted, was reviewed by reading its
+netlists, benches and waveforms and by runs that the project's own benches did
+not make. The findings and their fixes are below. Figures after the fix are
+from ``signoff run signoff/channel.toml`` (tia_pair extracted, the other
+blocks schematic) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The noise row is judged in the dark and at 25 uA only. At ss_hot the
+       input noise is 1.116 uA at 200 uA and 1.846 uA at 1 mA, where the
+       high-current sink QSB gives 47 % of the output noise power, and the
+       datasheet gave a single figure.
+     - misleads a user
+     - A table of the noise over mean photocurrent at every corner at 85 C,
+       with the photodiode's own shot noise beside it, is in the datasheet
+       (``make noise-table``). An own row holds the noise at 200 uA. More
+       degeneration of QSB lowered the noise at 1 mA by up to 19 % but cost
+       sink range and start-up time, so QSB is unchanged (Design failures,
+       section 2.12).
+     - own row noise_200u at every corner; the noise table
+   * - D2
+     - The replica output filter held xr to ground above 310 MHz, so supply
+       ripple on the signal half was no longer cancelled: 909 uA/V referred
+       to the input at 5 GHz at tt.
+     - erodes margin, misleads a user
+     - The filter is removed, because no return of CXF follows how x moves
+       with the supply. RS returns to vee, and RQ with CQ filter the supply
+       of RC in each half (Design failures, sections 2.10 and 2.11). tia_pair
+       is redrawn. The replica's noise is no longer filtered, so the noise
+       stretch goal is missed. The datasheet gives the curve and a ripple
+       limit.
+     - own row supply_rejection at every corner (supply bench, worst from
+       1 MHz to 5 GHz; the worst to 10 GHz printed)
+   * - D3
+     - ngspice's ac analysis gives the self-heating term the wrong sign, so
+       the bandwidth was read against a 100 MHz level that sits below the
+       true low-frequency level.
+     - erodes a margin
+     - The ac bench locks in on a 3 MHz tone in a transient and takes the
+       larger of that level and the 100 MHz value as the reference of
+       bw_ghz (Design failures, section 3.9). ss_hot then read 6.95 GHz, and
+       a larger peaking capacitor in the post-amplifier restored it
+       (section 5.9 there).
+     - rows bandwidth and bandwidth_stretch
+   * - D4
+     - The offset-loop bench ran in the dark only.
+     - minor
+     - The bench takes the mean photocurrent of the locked row, at 0,
+       200 uA and 1 mA. Its operating point at 1 mA and ff_cold needs a
+       200 us transient (Design failures, section 3.11).
+     - row offset_loop_phase_margin
+   * - D5
+     - The extraction merges the drawn Q1a and Q1b into one device with one
+       mismatch draw, so the extracted offset is pessimistic for Q1.
+     - minor here
+     - The datasheet says so among its known limitations. Matched arrays
+       drawn later carry an emitter resistor on each instance.
+     - datasheet, section 10
+   * - D6
+     - The model's block runs held the sink drive with an ideal source
+       between offset_loop and tia_pair.
+     - minor
+     - The block runs hold the integrator node of offset_loop with 1 F, so
+       the sink follower stays in the path. The deck checks that the node is
+       held (Design failures, section 8.5).
+     - model bench
+   * - D7
+     - The noise bench's operating point failed at tt, 85 C and 200 uA.
+     - blocks the row of D1
+     - The noise bench starts its input at 0.79 V, between the hot and the
+       cold V_BE. Every corner converges at 0, 25 uA, 200 uA, 500 uA and
+       1 mA at 85 C (Design failures, section 3.8).
+     - own row noise_200u; the noise table
+   * - D8
+     - A supply-ramp transient at the crossing ff_hot_lv ended with almost
+       no transimpedance, which could be a second stable state.
+     - unconfirmed
+     - The start-up bench was run at the seven crossings at 0, 200 uA and
+       1 mA, and at ff_hot_lv also on the two mismatch samples that lose the
+       DC operating point. Every run starts with the full transimpedance. A
+       supply ramp with EN high cannot be simulated, so the datasheet asks
+       for EN after VCC (Design failures, section 3.10).
+     - Crossed corners, section 6
+   * - D9
+     - The README repeated the datasheet, banner forms differed, every pin
+       of tia_pair was an iopin, and channel_open had one-letter loop-break
+       ports.
+     - minor
+     - A short README, one banner form in every source file, pins drawn by
+       direction, and whole-word loop-break ports.
+     - reading
+   * - D10
+     - The README's first command failed on a fresh clone, because the eye
+       target did not build the layout, and CI never ran it.
+     - blocks the main job for a new user
+     - The eye target builds the layout, and .ci/run runs the README's
+       first command before its test command.
+     - .ci/run

@@ -398,6 +398,30 @@ QK at 1.2 and 1.1 V of VCC (scratch runs, before the replica filter was
 removed). The datasheet therefore asks for EN to rise after
 VCC is in range.
 
+3.11 Operating points at 1 mA after the supply-rejection repair
+---------------------------------------------------------------
+After the repairs of sections 2.10, 2.11 and 5.9, three runs of the CI run of
+``signoff run signoff/channel.toml`` gave no value. The offset-loop bench at
+ff_cold and 1 mA lost its operating point, the model bench's transfer at
+ff_cold started from a state whose output crossed 0 V near 0.5 mA instead of
+1 mA, and the start-up at ss_hot and 1 mA stopped with "timestep too small"
+in the replica's QK 1.3 us after EN. In scratch runs of the offset-loop deck
+at ff_cold and 1 mA, start values of 0.86 and 0.90 V at the input, of 1.17 V
+at the sink drive (its value once settled), gmin of 1e-10 and 1e-13, reltol of
+1e-3, tighter abstol and vntol, more gmin and source steps, and rshunt of 1e9
+and 1e11 all failed, or ended in ngspice's 10 us transient fallback with no
+loop gain (-38 to -52 dB at 1 Hz). The fallback with the normal methods first
+and 300 us also failed, and a supply ramp in the fallback failed at every
+corner tried. A 200 us transient from power-on with no Newton method first
+gave the loop its 70.7 dB and 82.6 degrees at ff_cold, but stopped with
+"timestep too small" at ss_hot and hbt_slow_hot, where Newton converges. The
+offset-loop deck and the model bench's transfer deck therefore take that
+transient below 50 C only, read from the temperature of the run. All 15
+points of the offset-loop bench converge (signoff sim of the bench at the
+five corners). The start-up bench now runs with gmin of 1e-10 instead of
+1e-11, which carried ss_hot at 1 mA, and the other 14 runs gave the same
+figures to the printed digits.
+
 4. Offset loop and sinks
 ========================
 

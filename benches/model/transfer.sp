@@ -16,6 +16,15 @@ xdut    in outp outn iref en vcc 0 channel
 
 .control
 set num_threads=1
+
+* At 1 mA and ff_cold every Newton method fails, and the default 10 us
+* transient fallback ends before the offset loop settles, with no loop gain.
+* Below 50 C the operating point is therefore taken from a 200 us transient
+* from power-on. At 85 C that transient stalls in the HBT self-heating model
+* while Newton converges, so the hot corners keep the default.
+if $temp < 50
+  optran 0 0 0 100n 200u 0
+end
 set wr_singlescale
 set wr_vecnames
 tran 0.2n 225n 25n 0.2n
