@@ -154,10 +154,11 @@ combine them with the kit's process corners.
      - mV
 
 The ripple limits keep the input-referred current of the ripple at 90 nA
-rms, one tenth of 0.9 uA rms, which lies below the input noise at tt and at
-ss_hot (1.14 and 1.22 uA at 85 C, noise bench). The input-referred rejection
-is at most 20.6 uA/V from 1 MHz to 1 GHz and 67.7 uA/V from 1 to 5 GHz, the
-latter at hbt_slow_hot and 5 GHz (supply bench, extracted pair, section 6),
+rms, one tenth of 0.9 uA rms, which lies below the dark input noise at every
+corner (1.07 to 1.23 uA at 85 C, section 5). The input-referred rejection is
+at most 20.6 uA/V from 1 MHz to 1 GHz (ff_cold) and 67.7 uA/V from 1 to 5 GHz
+(hbt_slow_hot, at 5 GHz), from the supply bench at commit e970685 on the
+extracted pair (section 6),
 and 90 nA divided by each gives the limit. Ripple on the photodiode's
 cathode is a separate matter (section 8.1).
 
@@ -216,86 +217,76 @@ The ac analysis of ngspice takes the self-heating of the HBTs with the wrong
 sign, and in the transient the low-frequency level lies 0.44 to 0.71 dB above
 the 100 MHz value, so that level is the reference at every corner (Design
 failures, section 3.9). The table gives both levels and the bandwidth at the
-five corners (``signoff sim signoff/channel.toml ac`` at commit 600f673,
-tia_pair extracted, the other blocks as schematics). The last column is the
-bandwidth against the 100 MHz value, as the bench read it before.
+five corners, from the ac bench of ``signoff run signoff/channel.toml`` at
+commit e970685 (tia_pair extracted, the other blocks as schematics). Before
+the repairs of the design review (Design review, section 4), read against the
+100 MHz value, ss_hot gave 7.43 GHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 18 14 24
+   :widths: 20 16 20 24 20
 
    * - Corner
      - Photocurrent
      - 100 MHz (dBohm)
      - Low-frequency level (dBohm)
      - Bandwidth (GHz)
-     - Bandwidth against 100 MHz (GHz)
    * - tt
      - 0
-     - 67.03
-     - 67.56
-     - 9.08
-     - 9.45
+     - 67.07
+     - 67.60
+     - 9.06
    * - tt
      - 200 uA
-     - 67.03
-     - 67.62
-     - 9.03
-     - 9.44
+     - 67.07
+     - 67.66
+     - 9.02
    * - ss_hot
      - 0
-     - 66.35
-     - 66.83
-     - 7.18
-     - 7.44
+     - 66.43
+     - 66.91
+     - 7.08
    * - ss_hot
      - 200 uA
-     - 66.35
-     - 66.86
-     - 7.16
-     - 7.43
+     - 66.43
+     - 66.94
+     - 7.05
    * - ss_cold
      - 0
-     - 68.09
-     - 68.60
-     - 8.20
-     - 8.52
+     - 68.13
+     - 68.64
+     - 8.18
    * - ss_cold
      - 200 uA
-     - 68.09
-     - 68.65
-     - 8.16
-     - 8.51
+     - 68.13
+     - 68.69
+     - 8.15
    * - ff_cold
      - 0
-     - 67.55
-     - 68.14
-     - 11.46
-     - 11.99
+     - 67.57
+     - 68.16
+     - 11.52
    * - ff_cold
      - 200 uA
-     - 67.55
-     - 68.25
-     - 11.35
-     - 11.98
+     - 67.57
+     - 68.27
+     - 11.42
    * - hbt_slow_hot
      - 0
-     - 63.65
-     - 64.10
-     - 7.97
-     - 8.23
+     - 63.73
+     - 64.18
+     - 7.84
    * - hbt_slow_hot
      - 200 uA
-     - 63.65
-     - 64.14
-     - 7.93
-     - 8.22
+     - 63.73
+     - 64.23
+     - 7.81
 
 The input noise grows with the mean photocurrent. The specification's row
 judges it at 0 and 25 uA and the own row noise_200u at 200 uA, each at most
-1.6 uA at 85 C. At 500 uA it reaches 1.59 uA at hbt_slow_hot, and at 1 mA it
-lies at 1.78 to 1.88 uA, above that limit, where the photodiode's own shot
-noise of 1.58 uA is of the same size.
+1.6 uA at 85 C. At 500 uA it lies at 1.66 to 1.78 uA and at 1 mA at 1.91 to
+2.05 uA, above that limit, which no row judges there. At those currents the
+photodiode's own shot noise, 1.12 and 1.58 uA, is of the same size.
 
 .. include:: noise_table.rst
 
@@ -333,7 +324,8 @@ at the corner with the smallest eye (``make plots``, eye bench).
 
 The eye of the model's 2^16-bit PRBS31 record at tt, with the model's noise
 and its offset of mean plus 3 sigma, is shown below (``make records``, model
-only).
+only). It was drawn before the repairs of the design review (Design review,
+section 4) and not again.
 
 .. image:: model_prbs31_eye.png
 
@@ -449,8 +441,8 @@ pictures of section 6.
 The photodiode's cathode is biased from outside the channel, and any ripple
 on it reaches IN through the 0.25 pF of the photodiode as a current of
 2 pi f C V, with nothing on chip to reject it. A ripple of 1 mV gives 0.16 uA
-at 100 MHz and 1.6 uA at 1 GHz, which is above the dark input noise of 0.82
-to 0.93 uA (section 5; the ripple current is computed, not simulated). The cathode must therefore be fed through its own
+at 100 MHz and 1.6 uA at 1 GHz, which is above the dark input noise of 1.07
+to 1.23 uA (section 5; the ripple current is computed, not simulated). The cathode must therefore be fed through its own
 RC or LC filter, apart from VCC of the channel, to below about 0.5 mV of
 ripple up to 1 GHz. The benches tie the cathode to a clean VCC.
 
@@ -468,9 +460,10 @@ output in the netlists corresponds to about 100 um.
 
 The photodiode is off the die, so its bond wire sits in series with IN. The
 bondwire bench puts 0.3 nH between the photodiode model and IN
-(``signoff sim signoff/channel.toml bondwire``, 200 uA). The table gives the
-result against the ac bench of the sign-off run. Both bandwidth columns are
-read against the 100 MHz transimpedance, as the bondwire bench reads them.
+(``signoff sim signoff/channel.toml bondwire --at iavg=200u`` at commit
+e970685). The table compares it with the ac bench of the sign-off run at the
+same commit, whose curve is read here against the 100 MHz transimpedance, as
+the bondwire bench reads it.
 
 .. list-table::
    :header-rows: 1
@@ -482,25 +475,25 @@ read against the 100 MHz transimpedance, as the bondwire bench reads them.
      - Peaking, no wire
      - Peaking, 0.3 nH
    * - tt
-     - 9.44 GHz
-     - 9.82 GHz
-     - 0.52 dB
-     - 1.17 dB
+     - 9.39 GHz
+     - 9.71 GHz
+     - 0.83 dB
+     - 1.49 dB
    * - ss_hot
-     - 7.43 GHz
-     - 7.66 GHz
-     - 0.52 dB
-     - 0.91 dB
+     - 7.30 GHz
+     - 7.51 GHz
+     - 0.76 dB
+     - 1.16 dB
    * - ff_cold
-     - 11.98 GHz
-     - 12.53 GHz
-     - 0.54 dB
-     - 1.60 dB
+     - 11.99 GHz
+     - 12.46 GHz
+     - 0.87 dB
+     - 1.94 dB
 
 The wire resonates with the photodiode and the input capacitance, which
 raises the bandwidth and the peaking. With 0.3 nH the peaking exceeds the
-project's own 1 dB at tt and ff_cold, so the bond wire must be kept at or
-below 0.3 nH, and shorter where the eye's overshoot matters. The eye has not
+project's own 1 dB at the three corners run, so the bond wire must be kept
+at or below 0.3 nH, and shorter where the eye's overshoot matters. The eye has not
 been run with the wire.
 
 8.4 Enable and power-up
@@ -531,6 +524,12 @@ burst until every bit keeps 15 mV on its side of 0 V (half the specification's
 30 mV eye). The transistors run it at tt (``make overload``, 27 min); the
 model runs it at every corner in the bench model_records, with the offset of
 mean plus 3 sigma (section 7.2).
+
+The transistors' overload record and the pictures of both records were made
+before the supply-rejection repair of the pair and the larger peaking
+capacitor of the post-amplifier (Design review, section 4), and were not run
+again. The model's figures of the record in section 5 come from the sign-off
+run of the repaired channel.
 
 The table compares the two at tt. The transistors run without mismatch, so
 the model is shown both without its offset and with it.
@@ -589,12 +588,15 @@ open again. A full-extinction swing closes the eye between 1 and 1.5 mApp
 
 The following are known and are not covered by a row.
 
-- The bandwidth stretch goal of 8 GHz is missed at ss_hot (7.16 GHz at
-  200 uA) and at hbt_slow_hot (7.93 GHz at 200 uA), against the
-  low-frequency level (section 5). At the crossing sf_hot it was 7.51 GHz
-  against the 100 MHz value (crossed run on the extracted pair), which has
-  not been rerun with the new reference. The specification's 7 GHz holds at
-  every corner of section 4.
+- The bandwidth stretch goal of 8 GHz is missed at ss_hot (7.05 GHz at
+  200 uA) and at hbt_slow_hot (7.81 GHz), against the low-frequency level
+  (section 5), and the noise stretch goal of 1.2 uA at ss_hot, ss_cold and
+  hbt_slow_hot (1.24 uA at worst), because the replica output is unfiltered
+  so that supply ripple cancels. At the crossing sf_hot the bandwidth was
+  7.51 GHz against the 100 MHz value before the repairs (crossed run on the
+  extracted pair), which has not been rerun. The specification's 7 GHz and
+  1.6 uA hold at every corner of section 4, the bandwidth by less than 1 %
+  at ss_hot.
 - The eye closes for a full-extinction swing between 1 and 1.5 mApp, and a
   2 mApp burst needs 64.4 ns of recovery at tt (section 9). Only tt has been
   run on the transistors.

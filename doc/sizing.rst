@@ -54,8 +54,9 @@ filter that has since been removed, and was kept as drawn.
 ===============
 
 The budget below follows from the chosen point. The half's noise is the sweep
-figure, and the channel figures are from ``signoff sim`` of the noise and ac
-benches with tia_pair as its extracted layout. The replica's output goes
+figure, and the channel figures are from ``signoff run
+signoff/channel.toml`` at commit e970685 with tia_pair as its extracted
+layout. The replica's output goes
 unfiltered to the post-amplifier, so that supply ripple cancels between the
 halves (Design failures, section 2.10). The replica half therefore adds its
 own noise in quadrature with the signal half, and the remainder is the
@@ -65,15 +66,17 @@ quadrature difference between the channel and one half.
 Quantity                                       Value        Source
 =============================================  ===========  ================
 Noise of one half, Nx 10, Rf 800, ss_hot, 85 C 0.756 uA     sweep
-Channel at ss_hot, 25 uA mean, 85 C            1.222 uA     signoff sim
+Channel at ss_hot, 25 uA mean, 85 C            1.222 uA     signoff run
 Replica, sinks, post-amplifier, bias           0.96 uA      computed
 Limit, stretch goal                            1.6, 1.2 uA  specification
-Channel bandwidth, worst (ss_hot)              7.20 GHz     signoff sim
-Transimpedance, worst (ss_hot)                 66.43 dBohm  signoff sim
+Channel bandwidth, worst (ss_hot)              7.05 GHz     signoff run
+Transimpedance, worst (ss_hot)                 66.43 dBohm  signoff run
 =============================================  ===========  ================
 
 The drawn pair's wiring and the larger feedback capacitor CF that restores
 its loop margin take the bandwidth at ss_hot from 8.80 GHz on the schematic to
 7.43 GHz, and the unfiltered replica with the supply filter of RC to 7.20
-GHz, so the bandwidth stretch goal is missed there (Design failures, sections
-2.10, 2.11 and 7.6).
+GHz, both against the 100 MHz value. Against the low-frequency level, with
+the post-amplifier's larger peaking capacitor, it is 7.05 GHz, so the
+bandwidth stretch goal is missed there (Design failures, sections 2.10, 2.11,
+3.9, 5.9 and 7.6).
