@@ -618,6 +618,19 @@ stopped the run, and the fault read as a crash, not a catch (startup bench,
 tt). A transimpedance below 1 mohm is now printed as 1 mohm, so every figure
 prints and the rows fail.
 
+6.7 CPU time of CI
+------------------
+The clean .ci/run at commit e4d787e used 290 CPU-minutes in 46 min 27 s on
+8 cores, where the run at a8d724b used 148. The split of the model bench
+took the model's planted fault from about 29 to about 5 CPU-minutes, but
+every transient bench became slower. An eye run at tt took 218 CPU-seconds
+alone on the machine (signoff sim with -j 1) and 288 s on average among
+eight runs at a time in CI, against 141 s recorded for a8d724b. The vce,
+eye, model_records, offset and startup benches took about 64, 48, 41, 33 and
+31 minutes of run time. The offset-loop bench's 200 us transient operating
+point added about 9 minutes. The cause of the slower transients has not been
+found, and the item stands in signoff/pending.
+
 7. Layout of tia_pair
 =====================
 

@@ -85,11 +85,14 @@ the signal input in the layout (LVS). The channel has no clocked logic. EN is
 a static level that the bias block buffers with sg13_hv inverters, so the
 logic checks of the specification have nothing to judge.
 
-The last `.ci/run` on a clean clone took @WALL@ of wall time and @CPU@
-CPU-minutes (user and system time of `time bash .ci/run`) on an 8-core
-machine. The bench model_records takes 6.4 CPU-minutes at tt (signoff sim with -j 1 at commit e970685), above
-the 5 of the other benches, because its PRBS31 row needs the offset of 40
-mismatch samples. These are benchmarks only, and no test is timed.
+The last `.ci/run` on a clean clone (commit e4d787e, the figures of section 1
+again) took 46 min 27 s of wall time and 290 CPU-minutes (user and system
+time of `time bash .ci/run`) on an 8-core machine with eight runs at a time.
+That is above the 150 CPU-minutes aimed at, and a 2-core machine would need
+about 145 minutes, so the item stands in `signoff/pending`. The runs of the
+vce, eye, model_records, offset and startup benches took about 64, 48, 41,
+33 and 31 minutes of that (the sum of their run times). These are
+benchmarks only, and no test is timed.
 
 ## 4. Files and tools
 
