@@ -84,9 +84,10 @@ levels bench over the five corners of section 4.
 ================
 
 The npn13G2 of the kit is held to at most 1.5 V from collector to emitter.
-The largest V_CE in the channel is 1.353 V at ff_cold (2.625 V, -20 C) with a
-2 mApp burst at 1 mA, 1.462 V at the slow corner at 2.625 V and -20 C, and
-1.419 V at the fast corner at 2.625 V and 85 C (vce bench and its own rows).
+The largest V_CE in the channel is 1.354 V at ff_cold (2.625 V, -20 C) with a
+2 mApp burst at 1 mA, 1.445 V at the slow corner at 2.625 V and -20 C, and
+1.420 V at the fast corner at 2.625 V and 85 C (vce bench and its own rows in
+the CI run at commit e4d787e, tia_pair extracted).
 With IREF open and EN high during power-up it stays at 0.114 V, because the
 supply header stays off while no reference current flows. The mean
 photocurrent must stay at or below 1.3 mA, the least sink range found over
@@ -175,7 +176,7 @@ crossings were run outside CI (Crossed corners).
 
 The table below gives the figures of the levels bench, which the own rows
 output_common_mode and standby_current judge at 200 uA, at the five corners
-(``signoff sim signoff/channel.toml levels``).
+(levels bench in the CI run at commit e4d787e, tia_pair extracted).
 
 .. list-table::
    :header-rows: 1
@@ -187,9 +188,9 @@ output_common_mode and standby_current judge at 200 uA, at the five corners
      - Max
      - Unit
    * - Supply current, EN high
-     - 22.06
-     - 23.27
-     - 23.94
+     - 21.98
+     - 23.14
+     - 23.78
      - mA
    * - Standby current, EN low, reference current not counted
      - 0.007
@@ -202,8 +203,8 @@ output_common_mode and standby_current judge at 200 uA, at the five corners
      - 0.256
      - V
    * - IN level
-     - 0.792
-     - 0.833
+     - 0.791
+     - 0.832
      - 0.877
      - V
 
@@ -411,8 +412,11 @@ the transistors' overload record (section 9) and are used at every corner.
 The row model_bandwidth compares the model's -3 dB bandwidth, taken from its
 response to a 1 uA step, with that of the channel's ac run at the same corner.
 The step runs without noise and offset, because the ac run has no mismatch.
-The difference is at most 0.39 % (hbt_slow_hot) in the runs of the table in
-section 7.2, made with the extracted pair and the model fitted to it. A
+The difference is at most 0.23 % (hbt_slow_hot) in the runs of the table in
+section 7.2, made with the extracted pair and the model fitted to it. Both
+bandwidths are read against the 100 MHz value, since the model has no
+thermal shelf, so the model's own bandwidth at ss_hot (7.30 GHz) lies above
+the ac row's 7.05 GHz against the low-frequency level. A
 two-pole fit cannot follow the slow dip of the transfer below 100 MHz
 (section 10), and the model's transfer is flat there. The record testbench
 writes every fifth step; on the tt record this moves the eye height by
