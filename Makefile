@@ -8,15 +8,16 @@ XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS      := tia_pair postamp driver offset_loop bias
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+EXTRACTED  := build/extracted/tia_pair_merged.spice
 NEIGHBOURS := $(patsubst %,build/netlist/plain/%.spice,$(filter-out tia_pair,$(CELLS)))
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 SOURCE     := signoff sim, extracted tia_pair, schematics for the other blocks
 CURVES     := build/curves
 CORNERS    := tt ss_hot ss_cold ff_cold hbt_slow_hot
 
-.PHONY: help all deps netlist schematics layout plot patterns test eye overload plots noise-table supply model records datasheet sweep crossed signoff check clean
+.PHONY: help all deps netlist schematics layout extracted plot patterns test eye overload plots noise-table supply model records datasheet sweep crossed signoff check clean
 
-all: netlist layout ## netlists of every sheet and the drawn pair (default)
+all: netlist layout extracted ## netlists of every sheet, the drawn pair and its extraction (default)
 # ---------------------------------------------------------------- help
 help: ## lists the targets
 	@grep -E '^[a-z][a-z-]*:.*## ' $(MAKEFILE_LIST) | awk 'BEGIN {FS = ":.*## "}; {printf "  %-12s %s\n", $$1, $$2}'
@@ -56,6 +57,13 @@ build/gds/tia_pair.gds: layout/tia_pair.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/tia_pair.py -rd out=$@
 
+# the channel's benches run the drawn pair from its extraction with the
+# parallel MOS fingers merged, which halves the time of a transient
+extracted: $(EXTRACTED) ## extracted tia_pair with its MOS fingers merged
+build/extracted/tia_pair_merged.spice: build/gds/tia_pair.gds build/netlist/tia_pair.spice easylight/fingers.py
+	signoff extract signoff/tia_pair.toml tia_pair
+	$(PYTHON) -m easylight.fingers build/extracted/tia_pair.spice $@
+
 # the committed picture of the drawn pair
 plot: build/gds/tia_pair.gds ## rewrites doc/tia_pair_layout.png from the drawn pair
 	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd cell=tia_pair -rd png=doc/tia_pair_layout.png \
@@ -72,13 +80,13 @@ patterns: ## rewrites the generated PRBS7 and overload stimuli in benches/
 test: deps ## runs the pytest cases of the extractors and the model
 	$(PYTHON) -m pytest -q tests
 
-eye: deps netlist layout ## main job: typical PRBS7 eye, its figures and doc/eye_tt.png
+eye: deps netlist layout extracted ## main job: typical PRBS7 eye, its figures and doc/eye_tt.png
 	signoff sim signoff/channel.toml eye --corner tt
 	$(PYTHON) scripts/plot_eye.py --title "$(SOURCE)" build/signoff/channel.sim.eye/spec/eye \
 	    doc/eye_tt.png
 
 # Every bench and corner gets its own folder, because signoff sim empties its output first.
-plots: deps netlist layout ## datasheet curves from the ac, noise and eye benches
+plots: deps netlist layout extracted ## datasheet curves from the ac, noise and eye benches
 	for bench in ac noise eye; do for corner in $(CORNERS); do \
 	    signoff sim signoff/channel.toml $$bench --corner $$corner -j 2 \
 	        --out $(CURVES)/$$bench.$$corner || exit 1; \
@@ -86,13 +94,13 @@ plots: deps netlist layout ## datasheet curves from the ac, noise and eye benche
 	$(PYTHON) scripts/plot_curves.py --title "$(SOURCE)" $(CURVES) doc
 
 # input noise over mean photocurrent at 85 C, every corner, into doc/noise_table.rst
-noise-table: netlist layout ## noise over mean photocurrent into doc/noise_table.rst
+noise-table: netlist layout extracted ## noise over mean photocurrent into doc/noise_table.rst
 	$(PYTHON) scripts/noise_table.py
 
 # the supply-rejection curve doc/supply_rejection.png, from the supply bench at the five corners
 # signoff sim exits non-zero on a missed row, so the loop goes on, and the
 # script refuses a corner whose run left no figures.
-supply: deps netlist layout ## supply-rejection curve doc/supply_rejection.png
+supply: deps netlist layout extracted ## supply-rejection curve doc/supply_rejection.png
 	-for corner in $(CORNERS); do \
 	    signoff sim signoff/channel.toml supply --corner $$corner -j 2 \
 	        --out $(CURVES)/supply.$$corner; \
@@ -101,17 +109,17 @@ supply: deps netlist layout ## supply-rejection curve doc/supply_rejection.png
 	    doc/supply_rejection.png
 
 # the overload record at tt on the extracted pair; no row of the specification reads it
-overload: deps netlist layout ## transistors' overload record at tt (about 30 min)
+overload: deps netlist layout extracted ## transistors' overload record at tt (about 30 min)
 	signoff sim signoff/channel.toml overload --corner tt -j 2
 	@cat build/signoff/channel.sim.overload/spec/overload/tt/post.log
 
 # the model bench at tt: block runs, fit and the model's own bandwidth
-model: deps netlist layout ## model bench at tt: fit and the model's own bandwidth
+model: deps netlist layout extracted ## model bench at tt: fit and the model's own bandwidth
 	signoff sim signoff/channel.toml model --corner tt -j 2
 
 # the model's PRBS31 and overload records at tt, and their pictures beside
 # the transistors' overload record of make overload
-records: deps netlist layout ## model's PRBS31 and overload records at tt, and their pictures
+records: deps netlist layout extracted ## model's PRBS31 and overload records at tt, and their pictures
 	signoff sim signoff/channel.toml model_records --corner tt -j 2
 	$(PYTHON) scripts/plot_records.py \
 	    --model build/signoff/channel.sim.model_records/spec/model_records/tt \
@@ -123,10 +131,10 @@ sweep: deps netlist ## repeats the sizing sweep of Q1 and Rf
 # every bench once at each crossed corner; STAGE names the table in doc/crossed,
 # and CROSSED_FLAGS=--schematic runs the drawn pair from its schematic
 STAGE ?= current
-crossed: netlist layout ## every bench at the seven crossed corners (STAGE=name)
+crossed: netlist layout extracted ## every bench at the seven crossed corners (STAGE=name)
 	$(PYTHON) scripts/crossed.py $(CROSSED_FLAGS) $(STAGE)
 
-signoff: netlist layout $(NEIGHBOURS) ## signoff run on every configuration in signoff/
+signoff: netlist layout extracted $(NEIGHBOURS) ## signoff run on every configuration in signoff/
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the datasheet's generated tables, from the last signoff run of the channel

@@ -10,6 +10,7 @@ ven     enx  0    pwl(0 0 1u 0 1.0001u {vdd})
 xpat    pat  prbs7_pattern
 vgate   burst 0   pwl(0 0 1 0)
 bpd     vcc  pda  i={iavg}*(1+2*v(pat)*v(burst))
+iac     vcc  pda  dc 0 ac 1
 xdut    in outp outn iref en vcc 0 channel
 
 .control
@@ -32,8 +33,26 @@ write vce_run.raw
 * some corners, on a step of a few 1e-24 s (Design failures, section 3.5).
 let supply = v(vcc)[0]
 alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
+
+* burst start, input-referred through the 100 MHz transimpedance
+op
+let vstart = v(outp)-v(outn)
+set vstart_dc = "$&vstart"
+let mean_a = @bpd[i]
+set mean_dc = "$&mean_a"
+ac lin 1 100e6 100e6
+let zt = abs(v(outp)-v(outn))
+let burst_start_ua = $vstart_dc/zt*1e6
+echo "burst_start_ua = $&burst_start_ua"
+
+* In the dark the burst has no swing and the run only holds the operating
+* point, so it takes a coarse step.
 alter @vgate[pwl] = [ 0 0 25e-12 1 ]
-tran 1p 26.4n 0 1p
+if $mean_dc gt 1e-9
+  tran 1p 26.4n 0 1p
+else
+  tran 100p 26.4n 0 100p
+end
 write vce_burst.raw
 .endc
 .end

@@ -233,9 +233,12 @@ def bandwidth(folder, fitted, figures):
 def records(folder, fitted, noise_rms, figures):
     """PRBS31 record with noise and offset, and the overload record."""
 
-    # PRBS31 record, 2^16 bits, 50 uApp about 200 uA
+    # PRBS31 record, 2^16 bits, 50 uApp about 200 uA. The pole pair is exact
+    # for a held input, so 20 steps a bit serve here: against 50 they moved the
+    # DJ by 0.02 ps at ss_hot and hbt_slow_hot and halved the record's time.
     noisy, quiet = icarus("prbs31", folder, {**parameters(fitted),
                                              "RECORD": 1, "NOISE_RMS_A": real(noise_rms),
+                                             "STEPS_PER_UI": 20, "WRITE_EVERY": 2,
                                              "LENGTH": prbs.TAPS["prbs31"][0],
                                              "TAP": prbs.TAPS["prbs31"][1],
                                              "BITS": prbs.RECORD_BITS["prbs31"],

@@ -94,8 +94,8 @@ def main(argv=None):
     parser.add_argument("rundir", type=Path, help="folder of run folders, each with an eye.txt")
     parser.add_argument("out", type=Path, help="PNG to write")
     parser.add_argument("--ui", type=float, default=100e-12, help="unit interval, s")
-    parser.add_argument("--start", type=float, default=12.7e-9, help="window start, s")
-    parser.add_argument("--stop", type=float, default=25.4e-9, help="window stop, s")
+    parser.add_argument("--start", type=float, default=2.0e-9, help="window start, s")
+    parser.add_argument("--stop", type=float, default=14.7e-9, help="window stop, s")
     parser.add_argument("--title", help="title line above the panels")
     options = parser.parse_args(argv)
 

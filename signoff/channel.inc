@@ -7,10 +7,12 @@
 cells     = ["tia_pair", "postamp", "driver", "offset_loop", "bias"]
 schematic = "build/netlist/{cell}.spice"
 
-# the drawn pair runs in every bench as its extracted netlist
+# The drawn pair runs in every bench as its extracted netlist, with its
+# parallel MOS fingers merged (make extracted).
 [[cell]]
-name   = "tia_pair"
-layout = "build/gds/tia_pair.gds"
+name      = "tia_pair"
+layout    = "build/gds/tia_pair.gds"
+extracted = "build/extracted/tia_pair_merged.spice"
 
 [models]
 no_liberty = "the channel is analog with no logic, so its rows judge ngspice benches and no Liberty exists"
@@ -35,7 +37,7 @@ deck = "benches/offset.sp"
 [[bench]]
 name = "eye"
 deck = "benches/eye.sp"
-post = "python3 -m easylight.eye $SIGNOFF_DIR/eye.txt --ui 100e-12 --start 12.7e-9 --stop 25.4e-9 --pattern prbs7 --bits 127"
+post = "python3 -m easylight.eye $SIGNOFF_DIR/eye.txt --ui 100e-12 --start 2.0e-9 --stop 14.7e-9 --pattern prbs7 --bits 127"
 
 [[bench]]
 name = "tia_loop"
