@@ -40,7 +40,10 @@ The pair of input stages (tia_pair) is drawn, and the other blocks are
 schematics. Unless a section names another source, every figure in this
 datasheet comes from ``signoff run signoff/channel.toml`` with tia_pair as its
 extracted layout (capacitance) and postamp, driver, offset_loop and bias as
-schematic netlists with estimated wire loads. Figures of the real-number model
+schematic netlists with estimated wire loads. From commit 877b8ae on, the
+extracted tia_pair is simulated with its parallel MOS fingers merged into
+devices with m (``make extracted``), which halves the time of a transient.
+The eye bench at tt gave 105.7 mV and 1.35 ps with both netlists. Figures of the real-number model
 are marked as such.
 
 2. Pins
@@ -87,7 +90,10 @@ The npn13G2 of the kit is held to at most 1.5 V from collector to emitter.
 The largest V_CE in the channel is 1.354 V at ff_cold (2.625 V, -20 C) with a
 2 mApp burst at 1 mA, 1.445 V at the slow corner at 2.625 V and -20 C, and
 1.420 V at the fast corner at 2.625 V and 85 C (vce bench and its own rows in
-the CI run at commit e4d787e, tia_pair extracted).
+the CI run at commit e4d787e, tia_pair extracted, and again in the signoff run
+at commit 877b8ae). The burst starts from the settled channel, at most
+0.43 uA off 0 V referred to the input (own row vce_burst_start, commit
+877b8ae).
 With IREF open and EN high during power-up it stays at 0.114 V, because the
 supply header stays off while no reference current flows. The mean
 photocurrent must stay at or below 1.3 mA, the least sink range found over
@@ -343,8 +349,9 @@ below (section 9).
 
 model/tia_model.sv is a SystemVerilog model in real numbers, run in Icarus
 Verilog. It takes the photocurrent in amperes and gives the differential
-output in volts, one update a step of 2 ps (50 a bit). Its equations, in the
-order in which they run, are these.
+output in volts, one update a step of 2 ps (50 a bit) in the step and
+overload records and 5 ps (20 a bit) in the PRBS31 record. Its equations, in
+the order in which they run, are these.
 
 - i_error = photocurrent + noise - i_loop + i_droop is the net current into
   the input node.
@@ -624,6 +631,10 @@ The following are known and are not covered by a row.
   sigma instead of two averaged draws. The offset figures on the extracted
   pair are therefore pessimistic for Q1. Matched arrays drawn later carry an
   emitter resistor on each instance, so that the extraction keeps them apart.
+- The benches merge the parallel MOS fingers of the extracted tia_pair, so
+  each merged device takes one mismatch draw, as the schematic's multi-finger
+  device does. The offset at ss_cold rose from 3.79 to 4.33 uA (mean plus
+  3 sigma of 40 seeds) against the unmerged extraction.
 - With IREF missing and EN high, the channel stays off (its largest V_CE is
   0.114 V). A missing reference is outside the operating conditions.
 

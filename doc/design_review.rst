@@ -364,3 +364,70 @@ blocks schematic) unless another run is named.
      - The eye target builds the layout, and .ci/run runs the README's
        first command before its test command.
      - .ci/run
+
+5. Review of the repaired channel
+=================================
+
+The channel after the repairs of section 4 was reviewed in the same way, from
+a clean clone's CI run, the benches' logs and waveforms, and runs that the
+project's benches do not make. The findings and their fixes are below.
+Figures after the fix are from ``signoff run signoff/channel.toml`` at commit
+877b8ae (tia_pair extracted with its MOS fingers merged, the other blocks
+schematic) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The burst of the vce bench at ff_cold and 1 mA started from ngspice's
+       transient fallback, 193 mV off 0 V at the output, so its V_CE was
+       judged on a state that the channel never reaches in operation.
+     - voids a figure
+     - The bench prints the output at the start of the burst, referred to
+       the input through the 100 MHz transimpedance, and an own row holds it
+       within 10 uA. With the merged extraction the operating point at the
+       burst's start converges by gmin stepping, and the burst starts at
+       0.43 uA at worst (ff_cold, 1 mA). The vce bench no longer has a
+       fallback note. The crossing fs_cold was not rerun.
+     - own row vce_burst_start
+   * - F2
+     - CI's cost depended on the machine, and a 2-core machine of the slower
+       speed would need about 145 minutes, past CI's limit, before the LA.
+       The extraction wrote every MOS finger of tia_pair as a device.
+     - blocks landing on a small machine
+     - The benches run tia_pair from its extraction with the parallel
+       fingers merged (``make extracted``), the eye is taken after 2 ns of
+       pattern, the dark runs of the vce burst take a coarse step and the
+       model's PRBS31 record takes 20 steps a bit (Design failures, sections
+       6.7 and 8.6).
+     - ``time bash .ci/run`` on a clean clone (README, section 3)
+   * - F3
+     - The bandwidth keeps 0.8 % at ss_hot and the peaking 0.08 dB at
+       ss_cold, while the transimpedance keeps 3.7 dB and the noise 22 %.
+     - erodes margin
+     - Not repaired yet. The trade of transimpedance and noise for bandwidth
+       in the TIA core follows the first cut of the limiting amplifier.
+     - rows bandwidth, peaking, transimpedance and noise
+   * - F4
+     - Removing the replica filter raised the input noise at 85 C (1.216 uA
+       dark at ss_hot against 0.890 uA), so noise and supply rejection trade
+       through the replica filter.
+     - erodes margin
+     - Not repaired yet. A supply for the TIA core that x does not follow is
+       planned with the channel's next repairs, after the limiting amplifier.
+     - rows noise, noise_200u and supply_rejection
+   * - F5
+     - The pending row of CI's CPU time gave one machine's figure and said
+       that the cause was not found.
+     - misleads a reader
+     - The cause is in Design failures, section 6.7, and the README gives
+       the CPU time of the last clean run, measured with nothing else
+       running. The row is removed, because that run is within 150
+       CPU-minutes.
+     - README, section 3

@@ -621,15 +621,31 @@ prints and the rows fail.
 6.7 CPU time of CI
 ------------------
 The clean .ci/run at commit e4d787e used 290 CPU-minutes in 46 min 27 s on
-8 cores, where the run at a8d724b used 148. The split of the model bench
-took the model's planted fault from about 29 to about 5 CPU-minutes, but
-every transient bench became slower. An eye run at tt took 218 CPU-seconds
-alone on the machine (signoff sim with -j 1) and 288 s on average among
-eight runs at a time in CI, against 141 s recorded for a8d724b. The vce,
-eye, model_records, offset and startup benches took about 64, 48, 41, 33 and
-31 minutes of run time. The offset-loop bench's 200 us transient operating
-point added about 9 minutes. The cause of the slower transients has not been
-found, and the item stands in signoff/pending.
+8 cores, where the run at a8d724b used 148. The same commit used 134
+CPU-minutes on another machine of the same kind (Design review, section 5,
+F2), and an eye run at tt took 243 CPU-seconds alone on the machine of the
+later runs (signoff sim with -j 1), so most of the rise was the machine. The
+largest cost that the design did not need was the extraction of tia_pair,
+which writes every finger of a multi-finger MOS as its own device, 124 where
+7 distinct devices are drawn, and each is a PSP evaluation at every time
+point. The benches now run the extraction with its parallel fingers merged
+into devices with m (``make extracted``, easylight/fingers.py), and the eye
+run at tt took 125 CPU-seconds with the same figures (105.7 mV, 1.35 ps).
+Three bench lengths were cut to what their rows need. The eye is taken over
+one pattern period after 2 ns of pattern, not after a whole period, which
+gave the same figures to 0.03 mV and 0.03 ps at every corner (the eye.txt
+of each corner of one signoff run, read over both windows). The dark runs of
+the vce burst, which has no swing there, take a 100 ps step. The model's
+PRBS31 record takes 20 steps a bit instead of 50 (section 8.6). The whole
+``signoff run signoff/channel.toml`` then used 114 CPU-minutes with eight
+runs at a time.
+
+6.8 Burst start without an ac source
+------------------------------------
+The first deck of the burst-start figure divided by a transimpedance of
+zero and every run failed (vce bench, ff_cold), because the photocurrent of
+the vce bench is a behavioural source with no ac part. A current source with
+no DC and an ac magnitude of 1 now drives the input in the one-point ac run.
 
 7. Layout of tia_pair
 =====================
@@ -758,3 +774,15 @@ flattened path, xdut.xloop.vint. A capacitor on a misspelt path floats
 silently under rshunt, and a scratch run with one gave the integrator 9.3
 times the output swing at 1 kHz. The bench therefore stops when the
 integrator moves by more than 1e-6 of the output there.
+
+8.6 Time of the PRBS31 record
+-----------------------------
+The bench model_records took about 4.5 CPU-minutes a corner with eight runs
+at a time, close to the 5 allowed for a bench run, and the PRBS31 record in
+Icarus took 130 s of it at 50 steps a bit. The pole pair is updated exactly
+for an input held over the step, so the record now takes 20 steps a bit and
+writes every second step, 10 samples a bit as before. Against 50 steps the
+deterministic jitter moved from 13.263 to 13.243 ps at ss_hot and from 10.64
+to 10.62 ps at hbt_slow_hot, and the noisy eye by about 1 mV, since the noise
+sequence is drawn anew (signoff sim of model_records at both corners). A
+corner then took about 3.2 CPU-minutes.

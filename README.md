@@ -32,8 +32,9 @@ follow. The pair (tia_pair) is drawn, and the other blocks are schematics.
 
 The table gives the worst figure over the five corners of the sign-off (tt,
 ss_hot, ss_cold, ff_cold and hbt_slow_hot) from `signoff run
-signoff/channel.toml` at commit e970685, with tia_pair as its extracted
-layout and the other blocks as schematic netlists. The datasheet,
+signoff/channel.toml` at commit 877b8ae, with tia_pair as its extracted
+layout (parallel MOS fingers merged) and the other blocks as schematic
+netlists. The datasheet,
 doc/datasheet.rst, gives every row, the pins, conditions, curves, the
 real-number model and the known limitations.
 
@@ -43,13 +44,13 @@ real-number model and the known limitations.
 | -3 dB bandwidth, against the low-frequency level | at least 7 GHz | 7.05 GHz | ss_hot, 200 uA |
 | Input noise to 7.77 GHz at 85 C, dark and 25 uA, from .noise | at most 1.6 uA | 1.24 uA | hbt_slow_hot, 25 uA |
 | Input noise at 200 uA and 85 C (own row) | at most 1.6 uA | 1.42 uA | hbt_slow_hot |
-| Offset at 200 uA, mean plus 3 sigma of 40 seeds | at most 10 uA | 3.79 uA | ss_cold |
+| Offset at 200 uA, mean plus 3 sigma of 40 seeds | at most 10 uA | 4.33 uA | ss_cold |
 | PRBS7 eye height at 50 uApp, typical | at least 30 mV | 105.7 mV | tt, 200 uA |
-| PRBS7 eye height at 50 uApp | at least 30 mV | 69.5 mV | hbt_slow_hot, 200 uA |
-| PRBS7 deterministic jitter | at most 15 ps | 4.79 ps | ss_hot, 200 uA |
+| PRBS7 eye height at 50 uApp | at least 30 mV | 69.4 mV | hbt_slow_hot, 200 uA |
+| PRBS7 deterministic jitter | at most 15 ps | 4.77 ps | ss_hot, 200 uA |
 | VCC ripple referred to the input, 1 MHz to 5 GHz (own row) | at most 100 uA/V | 67.7 uA/V | hbt_slow_hot |
 | Largest npn13G2 V_CE at 2.625 V and -20 C | at most 1.5 V | 1.354 V | ff_cold, 1 mA |
-| Power at tt | at most 95 mW | 57.9 mW | tt, 200 uA |
+| Power at tt | at most 95 mW | 57.8 mW | tt, 200 uA |
 | Model bandwidth against the transistors | at most 10 % | 0.23 % | hbt_slow_hot |
 
 ## 2. Use
@@ -103,7 +104,7 @@ benchmarks only, and no test is timed.
 | netlist/channel.sp | the channel above the leaf cells (channel_open, channel) |
 | benches/ | ngspice decks, one a bench, the model bench's decks, generated stimuli |
 | model/ | the real-number SystemVerilog model of the channel and its record testbench |
-| easylight/ | eye, noise, V_CE and overload extractors, PRBS generator, model fits and benches |
+| easylight/ | eye, noise, V_CE and overload extractors, PRBS generator, model fits and benches, finger merge of the extraction |
 | scripts/ | sizing sweep, datasheet tables and curves, crossed-corner runs |
 | signoff/ | configurations, the locked limits, the pending list |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
