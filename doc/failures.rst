@@ -638,7 +638,41 @@ of each corner of one signoff run, read over both windows). The dark runs of
 the vce burst, which has no swing there, take a 100 ps step. The model's
 PRBS31 record takes 20 steps a bit instead of 50 (section 8.6). The whole
 ``signoff run signoff/channel.toml`` then used 114 CPU-minutes with eight
-runs at a time.
+runs at a time, and the clean .ci/run at commit 9611a75 used 102
+CPU-minutes in 17 min 41 s.
+
+The table gives the length of each transient that CI runs and what sets it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 62
+
+   * - Bench
+     - Length
+     - Set by
+   * - eye
+     - 15.3 ns at 1 ps
+     - one PRBS7 period after 2 ns of pattern
+   * - vce
+     - 110 us at 20 ns, then 26.4 ns at 1 ps
+     - start-up from EN and the settled state; the burst's V_CE still rises
+       after 15 ns (1.317 V at 15 ns, 1.325 V at 26.4 ns, ff_cold, 1 mA)
+   * - startup
+     - 251 us at 20 ns
+     - the 250 us of the plan's start-up run (Design review, R5), whose end
+       gives the final value and the 5 uA step
+   * - vce_noiref
+     - 30 us at 20 ns
+     - power-up with IREF open
+   * - ac
+     - 4 us at 10 ns
+     - two periods of the 3 MHz lock-in after 2 us of settling
+   * - power
+     - 5 ns at 2 ps
+     - the mean supply current after the first 0.2 ns
+   * - offset_loop, model transfer
+     - 200 us operating-point transient below 50 C
+     - the offset loop's settling at 1 mA (section 3.11)
 
 6.8 Burst start without an ac source
 ------------------------------------

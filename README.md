@@ -86,13 +86,16 @@ the signal input in the layout (LVS). The channel has no clocked logic. EN is
 a static level that the bias block buffers with sg13_hv inverters, so the
 logic checks of the specification have nothing to judge.
 
-The last `.ci/run` on a clean clone (commit e4d787e, the figures of section 1
-again) took 46 min 27 s of wall time and 290 CPU-minutes (user and system
-time of `time bash .ci/run`) on an 8-core machine with eight runs at a time.
-That is above the 150 CPU-minutes aimed at, and a 2-core machine would need
-about 145 minutes, so the item stands in `signoff/pending`. The runs of the
-vce, eye, model_records, offset and startup benches took about 64, 48, 41,
-33 and 31 minutes of that (the sum of their run times). These are
+The last `.ci/run` on a clean clone (commit 9611a75, an empty HOME, nothing
+else running) took 17 min 41 s of wall time and 102 CPU-minutes (user and
+system time of `time bash .ci/run`) on an 8-core machine with eight runs at a
+time. That is within the 150 CPU-minutes aimed at for the channel and leaves
+room below the 200 at which a 2-core machine would still finish inside CI's
+limit. The runs of the model_records, vce, offset, eye and startup benches and
+of the planted start-up fault took about 19, 18, 12, 12, 11 and 13 minutes of
+that (the sum of their run times). Most of the saving against the 290
+CPU-minutes of commit e4d787e comes from simulating the extracted pair with
+its parallel MOS fingers merged (Design failures, section 6.7). These are
 benchmarks only, and no test is timed.
 
 ## 4. Files and tools
