@@ -633,8 +633,9 @@ The following are known and are not covered by a row.
   emitter resistor on each instance, so that the extraction keeps them apart.
 - The benches merge the parallel MOS fingers of the extracted tia_pair, so
   each merged device takes one mismatch draw, as the schematic's multi-finger
-  device does. The offset at ss_cold rose from 3.79 to 4.33 uA (mean plus
-  3 sigma of 40 seeds) against the unmerged extraction.
+  device does. The offset at ss_cold (mean plus 3 sigma of 40 seeds) was
+  3.79 uA on the unmerged extraction (signoff run at commit e970685) and is
+  4.33 uA on the merged one (signoff run at commit 877b8ae).
 - With IREF missing and EN high, the channel stays off (its largest V_CE is
   0.114 V). A missing reference is outside the operating conditions.
 

@@ -626,11 +626,12 @@ CPU-minutes on another machine of the same kind (Design review, section 5,
 F2), and an eye run at tt took 243 CPU-seconds alone on the machine of the
 later runs (signoff sim with -j 1), so most of the rise was the machine. The
 largest cost that the design did not need was the extraction of tia_pair,
-which writes every finger of a multi-finger MOS as its own device, 124 where
-7 distinct devices are drawn, and each is a PSP evaluation at every time
-point. The benches now run the extraction with its parallel fingers merged
-into devices with m (``make extracted``, easylight/fingers.py), and the eye
-run at tt took 125 CPU-seconds with the same figures (105.7 mV, 1.35 ps).
+which writes every finger of a multi-finger MOS as its own device, 124 of
+them, and each is a PSP evaluation at every time point. The benches now run
+the extraction with its parallel fingers merged into 7 devices with m
+(``make extracted``, easylight/fingers.py), and the eye bench at tt, still
+26 ns long, took 125 CPU-seconds a run with the same figures (105.7 mV,
+1.35 ps; signoff sim with -j 2).
 Three bench lengths were cut to what their rows need. The eye is taken over
 one pattern period after 2 ns of pattern, not after a whole period, which
 gave the same figures to 0.03 mV and 0.03 ps at every corner (the eye.txt

@@ -135,9 +135,10 @@ def main(argv=None):
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
-    title = next(i for i, line in enumerate(merged) if line.startswith("*"))
-    merged.insert(title + 1, f"* {fingers} MOS fingers merged into {devices} devices "
-                             f"by easylight.fingers\n")
+    # the note goes below the extraction's title line, or first where there is none
+    title = next((i + 1 for i, line in enumerate(merged) if line.startswith("*")), 0)
+    merged.insert(title, f"* {fingers} MOS fingers merged into {devices} devices "
+                         f"by easylight.fingers\n")
     with open(args.target, "w") as stream:
         stream.writelines(merged)
     print(f"{args.target}: {fingers} MOS fingers merged into {devices} devices")
