@@ -1,21 +1,23 @@
 # ============================================================================
-# Makefile - build, simulate and sign off the TIA front end
+# Makefile - build, simulate and sign off the receiver front end
 # ============================================================================
 PDK        := ihp-sg13g2
 export PDK
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS      := tia_pair postamp driver offset_loop bias
+CHANNEL    := tia_pair postamp driver offset_loop bias
+LIMITER    := la_input ch_stage la_offset_loop los_detector la_driver
+CELLS      := $(CHANNEL) $(LIMITER)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EXTRACTED  := build/extracted/tia_pair_merged.spice
-NEIGHBOURS := $(patsubst %,build/netlist/plain/%.spice,$(filter-out tia_pair,$(CELLS)))
+NEIGHBOURS := $(patsubst %,build/netlist/plain/%.spice,$(filter-out tia_pair,$(CHANNEL)))
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 SOURCE     := signoff sim, extracted tia_pair, schematics for the other blocks
 CURVES     := build/curves
 CORNERS    := tt ss_hot ss_cold ff_cold hbt_slow_hot
 
-.PHONY: help all deps netlist schematics layout extracted plot patterns test eye overload plots noise-table supply model records datasheet sweep crossed signoff check clean
+.PHONY: help all deps netlist schematics layout extracted plot patterns test eye rx-eye overload plots noise-table supply model records datasheet sweep crossed signoff check clean
 
 all: netlist layout extracted ## netlists of every sheet, the drawn pair and its extraction (default)
 # ---------------------------------------------------------------- help
@@ -85,6 +87,11 @@ eye: deps netlist layout extracted ## main job: typical PRBS7 eye, its figures a
 	$(PYTHON) scripts/plot_eye.py --title "$(SOURCE)" build/signoff/channel.sim.eye/spec/eye \
 	    doc/eye_tt.png
 
+rx-eye: deps netlist layout extracted ## receiver PRBS7 eye at tt through channel and LA, doc/rx_eye_tt.png
+	signoff sim signoff/limiter.toml rx_eye --corner tt -j 2
+	$(PYTHON) scripts/plot_eye.py --file rx_eye.txt --title "$(SOURCE), LA schematic" \
+	    build/signoff/limiter.sim.rx_eye/spec/rx_eye doc/rx_eye_tt.png
+
 # Every bench and corner gets its own folder, because signoff sim empties its output first.
 plots: deps netlist layout extracted ## datasheet curves from the ac, noise and eye benches
 	for bench in ac noise eye; do for corner in $(CORNERS); do \
@@ -137,11 +144,13 @@ crossed: netlist layout extracted ## every bench at the seven crossed corners (S
 signoff: netlist layout extracted $(NEIGHBOURS) ## signoff run on every configuration in signoff/
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the datasheet's generated tables, from the last signoff run of the channel
-datasheet: ## datasheet tables from the last signoff run of the channel
+# the datasheet's generated tables, from the last signoff runs of channel and limiter
+datasheet: ## datasheet tables from the last signoff runs of channel and limiter
 	$(PYTHON) scripts/datasheet.py build/signoff/channel/spec/values.csv \
 	    --run "the signoff run of signoff/channel.toml" --model build/signoff/channel/spec/model \
 	    --records build/signoff/channel/spec/model_records
+	$(PYTHON) scripts/datasheet.py build/signoff/limiter/spec/values.csv --config limiter \
+	    --run "the signoff run of signoff/limiter.toml"
 
 check: netlist test signoff ## builds everything, runs the tests and signs off (CI)
 	@echo "---------------- signoff/pending"

@@ -1,5 +1,5 @@
 =====================================================
-easylight-tia: 10 Gb/s transimpedance front end
+easylight-tia: 10 Gb/s receiver front end
 =====================================================
 
 1. Description
@@ -9,7 +9,8 @@ easylight-tia is the analog front end of a 10 Gb/s optical receiver, delivered
 as hard IP on IHP SG13G2. It converts the current of a PIN photodiode (0.25 pF
 with 10 ohm in series) into a differential voltage for the 100 ohm input of
 the limiting amplifier that follows on the same die, with at least 60 dBohm
-and 7 GHz at every corner of the specification.
+and 7 GHz at every corner of the specification. The limiting amplifier, with
+its loss-of-signal detector, is described in section 12.
 
 The input stage is a shunt-feedback amplifier built from a cascoded npn13G2
 common emitter and an emitter follower, with an rppd feedback resistor of
@@ -652,3 +653,87 @@ deck and LVS (``signoff run signoff/tia_pair.toml``).
 The schematic of one tia half is shown below.
 
 .. image:: tia_schematic.png
+
+12. Limiting amplifier
+======================
+
+The limiting amplifier (LA) follows the channel on the same die and supply.
+It terminates OUTP and OUTN in 100 ohm, amplifies them through three
+Cherry-Hooper stages to a 12 mA driver with 50 ohm back-termination, and
+drives constant CML levels into the clock and data recovery. An offset loop
+senses the third stage and corrects at the first stage's load, so the LA's
+input offset and the channel's residue stay off the decision threshold. The
+LOS detector rectifies the second stage's output against a matched
+reference rectifier and asserts LOS through a comparator whose threshold
+steps by a resistor ratio when LOS changes. The LA takes its bias from a
+second instance of the channel's bias cell, with its own supply header and
+reference current. Every LA cell is a schematic netlist in this release.
+
+12.1 Pins
+---------
+
+The LA adds the pins below to those of section 2. EN is shared, because a
+powered channel output on an unpowered LA input would forward-bias the
+first pair's base-collector junctions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Pin
+     - Type
+     - Function
+   * - INP, INN
+     - input
+     - Differential input, terminated in 100 ohm to a bypassed centre tap.
+       Joined to OUTP and OUTN of the channel on the die.
+   * - DOUTP, DOUTN
+     - output
+     - CML output, 50 ohm back-terminated on each side, DC-coupled, about
+       0.3 V below VCC in common mode. DOUTP is high for a photocurrent
+       above the mean.
+   * - LOS
+     - output
+     - Loss of signal, an sg13_hv CMOS level on the LA's switched supply.
+       High when the amplitude at INP and INN is below the assert level.
+       Low while EN is low.
+   * - IREF_LA
+     - input
+     - Reference current of 100 uA into the pin.
+
+12.2 Operating conditions
+-------------------------
+
+The LA runs at the supply and temperature of section 4 and at the corners of
+signoff/limiter.toml (tt, ss_hot, ss_cold and ff_cold). It is characterised
+from a 2 x 50 ohm source at the channel's output common mode, 0.24 V below
+VCC, and into 100 ohm differential with 30 fF a side of wiring to the next
+stage. The receiver rows drive the photodiode of section 8.1 through the
+channel.
+
+12.3 Characteristics
+--------------------
+
+.. include:: la_characteristics.rst
+
+12.4 Receiver eye
+-----------------
+
+The receiver's PRBS7 eye at DOUTP and DOUTN, 10 uApp about 200 uA, is shown
+below at every corner of signoff/limiter.toml, with 500 uApp at tt (rx_eye
+bench of «RUN», tia_pair extracted, the other blocks schematic).
+
+.. image:: rx_eye.png
+
+12.5 Loss of signal
+-------------------
+
+LOS compares the rectified level of the second stage's output, filtered over
+about 20 ns, with that of a reference rectifier whose input follows a replica
+of the first stage's transconductance pair. A full-wave rectifier gives
+nearly the same output for a long run of one bit as at a transition, so
+PRBS31's runs of 31 bits do not trip it. The channel's own noise at 85 C
+rectifies to about 4 mVpp of NRZ amplitude, below the assert level, and the
+sensitivity of 12.6 uApp at the channel's lowest transimpedance is about
+19 mVpp, above the deassert level. The figures of section 12.3 are referred
+to the differential amplitude at INP and INN.

@@ -431,3 +431,75 @@ schematic) unless another run is named.
        running. The row is removed, because that run is within 150
        CPU-minutes.
      - README, section 3
+
+6. Review of the limiting amplifier plan
+========================================
+
+The plan of the limiting amplifier (LA) was reviewed before design work by
+one reviewer who had only the specification and the plan, and the plan and
+the locked rows carry every fix. The table names each finding with the row
+or run that now covers it. Rows are those of signoff/limiter.toml, and the
+figures are from ``signoff run signoff/limiter.toml`` at commit «RUN», with
+the LA as schematic netlists and tia_pair extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A buffer follower ahead of the LOS rectifier left the rectifier's
+       tail at about 0.47 V at ss_cold and put 1.87 V across a rectifier
+       collector at ff_cold.
+     - erodes margin, blocks la_vce
+     - The rectifiers are emitter-coupled followers directly on the tap,
+       with no buffer, four instances a side, each with its own emitter
+       resistor. The tap is now the second stage's output (L4). The largest
+       V_CE of any LA transistor is «VCE» at ff_cold, and the lowest tail
+       of los_detector sits at 0.70 V at ss_cold (block run on the
+       schematic).
+     - la_vce at ff_cold; los at every corner
+   * - L2
+     - An assert of 11 mVpp with 3 dB of hysteresis would deassert above
+       the 15.2 mVpp that 10 uApp gives at the channel's lowest
+       transimpedance, so LOS would stay asserted on live data.
+     - a functional fault no row saw
+     - The lock holds the assert to 6 to 12 mVpp and the hysteresis to 2 to
+       4 dB. The threshold is a replica of the transconductance pair on a
+       resistor string, and the hysteresis a switched tap of that string.
+       Assert «ASSERT» and hysteresis «HYST» over the four corners.
+     - los_assert, los_hysteresis at every corner
+   * - L3
+     - A 10 mA driver tail gave at most 500 mVpp against the 600 mVpp
+       target.
+     - erodes margin
+     - The driver's tail is 12 mA. The swing is «SWING» over the four
+       corners and the LA draws «SUPPLY» at tt.
+     - own rows la_swing and la_supply_current
+   * - L4
+     - The tap after the first stage carries the second stage's offset, 13
+       to 15 % sigma over mean on a DC assert level against the 9 % row.
+     - blocks los_assert_spread
+     - los_dc ramps its DC input in both polarities and takes the mean of
+       the two trip magnitudes, with the LA loop held where each sample's
+       closed loop put it. The design found a second cause that the plan
+       had not counted: at the first stage's output the threshold is only
+       about 21 mV a side, where an emitter-coupled rectifier is
+       square-law, so the rectifiers' own mismatch was 25 to 30 % of the
+       level. The tap moved to the second stage's output (Design failures,
+       section 9.2). Spread «SPREAD» over 20 seeds at tt.
+     - los_assert_spread
+   * - L5
+     - A start-up with 10 Gb/s data would need about 100 CPU-minutes a
+       corner to cover the channel's offset loop, and 69 CPU-hours for the
+       full limit.
+     - blocks la_startup and the CI budget
+     - rx_startup and the start-up of la_vce feed a 50 uApp square wave of
+       1 MHz with 100 ns edges, which both loops average as they average
+       data, and rx_eye judges the eye. Settling «SETTLE» over the four
+       corners.
+     - la_startup at every corner

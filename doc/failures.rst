@@ -821,3 +821,85 @@ deterministic jitter moved from 13.263 to 13.243 ps at ss_hot and from 10.64
 to 10.62 ps at hbt_slow_hot, and the noisy eye by about 1 mV, since the noise
 sequence is drawn anew (signoff sim of model_records at both corners). A
 corner then took about 3.2 CPU-minutes.
+
+9. Limiting amplifier
+=====================
+
+The failures below were met while the LA was built. Block runs were scratch
+ngspice decks on the cells' xschem netlists with the LA's bias from a second
+instance of bias, and bench runs were ``signoff sim`` of signoff/limiter.toml
+on the schematic netlists.
+
+9.1 Cherry-Hooper loop below unity
+----------------------------------
+The first ch_stage had 300 ohm loads at loadp and loadn against 1.5 kohm of
+feedback, and its local loop gain stayed below 0 dB at every frequency and
+corner (-3.4 dB at tt and -4.4 dB at ss_hot at 100 MHz, block run), so the
+phase-margin row had no figure. RF carries a whole V_BE, from the load node
+down to the follower's emitter, so its DC current must come through the
+load, and the load-to-output gain is capped near 5 by the 0.24 V output
+drop. Together these hold the loop gain below about 1.3 whatever the sizes.
+A degenerated cross-coupled pair at loadp and loadn now adds about 3.7 mS of
+negative conductance a side, below the 5.8 mS of the load and RF, and RF
+came down to 800 ohm with 1.1 mA follower sinks. The loop gain is now 5.3 to
+9.8 dB with 76 to 98 deg of margin (ch_loop at the four corners).
+
+9.2 LOS rectifier on the first stage
+------------------------------------
+On the first stage's output the assert threshold is about 21 mV a side,
+where an emitter-coupled rectifier is square-law (slope of the common emitter
+about 0.19 against the differential input), so the rectifiers' own level
+mismatch of about 0.7 mV was a quarter of the rectified signal. The spread
+of the assert level was estimated at 25 to 30 % sigma over mean (block run
+and hand analysis). The detector now taps the second stage's output, where
+the threshold is about 60 mV a side and the rectifier nearly linear.
+
+9.3 LOS comparator on the filter node
+-------------------------------------
+The first comparator was an NMOS pair on the filter outputs, about 1.25 V
+above ground. It released LOS right after asserting in a slow ramp (block
+run at tt), its first pole lay near 0.8 us, and its tail sat at 0.43 V at
+ss_cold. The comparison is now made in current: RK joins the filter input
+to the reference rectifier's emitter, and the rectifiers' collector currents
+drive an npn pair of four instances a side, then MOS gain stages.
+
+9.4 Amplitude at the LA input
+-----------------------------
+The LOS block runs counted the source voltage behind 2 x 50 ohm as the
+input amplitude, twice the voltage at the terminated pins, so the first
+thresholds were half of what they read. The benches now drive the pins'
+voltage (la_harness.inc), and the threshold string RTP, RTN, RHP and RHN
+was doubled in length.
+
+9.5 Self-heating stops at ff_cold
+---------------------------------
+At ff_cold the transient runs with the square wave stopped with "timestep
+too small" in the first stage's transconductance devices or the cross pair
+as they switched (la_vce and rx_startup, 3 to 36 us after EN). A gmin of
+1e-10, itl4 of 100 and the trapezoidal method did not carry them, a 2 to 5
+ns step and trtol 1 did at two to three times the cost, and trtol 3 with
+100 ns edges on the square wave and a 10 ns step carries every corner. A DC sweep of the held
+LA (the first los_dc) stopped the same way at 8.5 mV, so los_dc and the DC
+part of los ramp their inputs slowly in a transient instead.
+
+9.6 Differential probe
+----------------------
+``alter vprobe1n acmag=1 acphase=180`` set only the magnitude, so the
+differential Tian probe excited the common mode and read a loop gain of -51
+dB. Each parameter now has its own alter line.
+
+9.7 Step at the end of a run
+----------------------------
+The la_ac swing run stopped with "timestep too small" at its stop time when
+the largest step was 2 ps, on the last step to the end (a step of 2.5e-24
+s). A 1 ps largest step ends cleanly.
+
+9.8 CPU time of the start-up run
+--------------------------------
+rx_startup over 126 us at a 10 ns step took 7.8 CPU-minutes at tt, above
+the 5 allowed. A looser reltol (1e-3 or 3e-4) stopped the run at 31 to 34
+us. The receiver's output is held at one side until the channel's offset
+loop has slewed to the mean (29 us at tt), and it then switches at every
+edge, so the run now ends at 61 us. With a 20 ns step the run at ss_cold
+stopped at 40 us in the first stage's tail (timestep too small), and a
+10 ns step carries it (3.6 CPU-minutes at ss_cold).

@@ -138,6 +138,15 @@ def read_plot(data, offset, path):
     return names, table, body_end
 
 
+def within(devices, instance, path):
+    """Devices whose flattened name lies under the instance path."""
+    prefix = "q." + instance.lower().strip(".") + "."
+    kept = [device for device in devices if device[0].startswith(prefix)]
+    if not kept:
+        raise VceError(f"no npn13G2 under {instance} in listing {path}")
+    return kept
+
+
 # ---------------------------------------------------------------- measure
 def node_voltage(vectors, node, path):
     if node in ("0", "gnd"):
@@ -168,9 +177,12 @@ def main(argv=None):
     parser.add_argument("listing", help="output of ngspice 'listing expand'")
     parser.add_argument("raw", nargs="+", help="raw files of the runs")
     parser.add_argument("--name", default="vce_max_v", help="figure name to print")
+    parser.add_argument("--within", help="keep only devices under this instance, e.g. xdut.xla")
     args = parser.parse_args(argv)
     try:
         devices = read_listing(args.listing)
+        if args.within:
+            devices = within(devices, args.within, args.listing)
         value, device, path = vce_max(devices, args.raw)
     except VceError as error:
         print(f"vce: {error}", file=sys.stderr)

@@ -3,10 +3,12 @@
 # datasheet.py - characteristics table of the datasheet from a signoff run
 # ============================================================================
 """Writes doc/characteristics.rst from the values.csv of a signoff run of
-signoff/channel.toml: minimum, typical (tt) and maximum of every row over
-the corners and conditions that the row ran at. With --model and --records it
-also writes doc/model_parameters.rst, the fitted parameters and figures that
-the two model benches printed at each corner."""
+signoff/channel.toml (or doc/la_characteristics.rst from one of
+signoff/limiter.toml with --config limiter): minimum, typical (tt) and
+maximum of every row over the corners and conditions that the row ran at.
+With --model and --records it also writes doc/model_parameters.rst, the
+fitted parameters and figures that the two model benches printed at each
+corner."""
 
 import argparse
 import csv
@@ -16,7 +18,6 @@ import tomllib
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
-CONFIGS = [ROOT / "signoff" / "channel.limits.toml", ROOT / "signoff" / "channel.toml"]
 
 # rows judged on a figure of a model bench
 MODEL_FIGURES = ("model.", "model_records.")
@@ -52,10 +53,10 @@ MODEL_TABLE = [
 ]
 
 
-def rows():
+def rows(config):
     """Rows in the order of the configuration, with their words and limits."""
     found = []
-    for path in CONFIGS:
+    for path in (ROOT / "signoff" / f"{config}.limits.toml", ROOT / "signoff" / f"{config}.toml"):
         for row in tomllib.loads(path.read_text()).get("spec", []):
             found.append(row)
     return found
@@ -127,14 +128,19 @@ def model_table(folders, corners, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/datasheet.py")
-    parser.add_argument("values", help="spec/values.csv of a signoff run of signoff/channel.toml")
+    parser.add_argument("values", help="spec/values.csv of a signoff run of the configuration")
     parser.add_argument("--run", required=True, help="words naming the run, for the table's source")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "characteristics.rst"))
+    parser.add_argument("--config", choices=["channel", "limiter"], default="channel")
+    parser.add_argument("--out", help="default doc/characteristics.rst, or doc/la_characteristics.rst")
     parser.add_argument("--model", help="spec/model folder of the same run, one folder a corner")
     parser.add_argument("--records", help="spec/model_records folder of the same run")
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_cold,hbt_slow_hot")
     parser.add_argument("--model-out", default=str(ROOT / "doc" / "model_parameters.rst"))
     args = parser.parse_args(argv)
+    if args.out is None:
+        name = "characteristics.rst" if args.config == "channel" else "la_characteristics.rst"
+        args.out = str(ROOT / "doc" / name)
+    schematic = "the LA's cells" if args.config == "limiter" else "the other blocks"
 
     values = {}
     with open(args.values, newline="") as stream:
@@ -150,7 +156,7 @@ def main(argv=None):
             "over the corners and conditions that each row runs at, and typical is "
             "the value at tt (200 uA where the row runs at more than one "
             "photocurrent). Source says whether the figure comes from the extracted "
-            "tia_pair with the other blocks as schematics, or from the real-number "
+            f"tia_pair with {schematic} as schematics, or from the real-number "
             "model fitted to them at the same corner.", 76),
         "",
         ".. list-table::",
@@ -166,7 +172,7 @@ def main(argv=None):
         "     - Source, corner of the worst value",
     ]
     missing = []
-    for row in rows():
+    for row in rows(args.config):
         found = values.get(row["name"])
         if not found:
             missing.append(row["name"])
@@ -180,7 +186,12 @@ def main(argv=None):
             worst = max(found, key=lambda item: abs(item[1]))
         else:
             worst = low if "min" in row else high
-        source = "model" if row["figure"].startswith(MODEL_FIGURES) else "extracted"
+        if row["figure"].startswith(MODEL_FIGURES):
+            source = "model"
+        elif args.config == "limiter":
+            source = "schematic LA"
+        else:
+            source = "extracted"
         lines += [
             f"   * - {row['about'][0].upper()}{row['about'][1:]}",
             f"     - {limit(row)}",

@@ -29,14 +29,14 @@ TITLE      = 30       # px
 
 
 # ---------------------------------------------------------------- inputs
-def find_runs(folder):
-    """(name, eye.txt) of every run folder, in name order."""
+def find_runs(folder, name="eye.txt"):
+    """(run name, waveform file) of every run folder, in name order."""
     runs = []
-    if (folder / "eye.txt").is_file():
-        runs.append((folder.name, folder / "eye.txt"))
+    if (folder / name).is_file():
+        runs.append((folder.name, folder / name))
     for child in sorted(folder.iterdir()):
-        if (child / "eye.txt").is_file():
-            runs.append((child.name, child / "eye.txt"))
+        if (child / name).is_file():
+            runs.append((child.name, child / name))
     return runs
 
 
@@ -91,20 +91,21 @@ def draw(axes, name, time, volts, options):
 # ---------------------------------------------------------------- command line
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("rundir", type=Path, help="folder of run folders, each with an eye.txt")
+    parser.add_argument("rundir", type=Path, help="folder of run folders, each with a waveform file")
     parser.add_argument("out", type=Path, help="PNG to write")
     parser.add_argument("--ui", type=float, default=100e-12, help="unit interval, s")
     parser.add_argument("--start", type=float, default=2.0e-9, help="window start, s")
     parser.add_argument("--stop", type=float, default=14.7e-9, help="window stop, s")
     parser.add_argument("--title", help="title line above the panels")
+    parser.add_argument("--file", default="eye.txt", help="waveform file of each run folder")
     options = parser.parse_args(argv)
 
     if not options.rundir.is_dir():
         print(f"plot_eye: {options.rundir} is not a folder", file=sys.stderr)
         return 1
-    runs = find_runs(options.rundir)
+    runs = find_runs(options.rundir, options.file)
     if not runs:
-        print(f"plot_eye: {options.rundir} holds no eye.txt, neither itself nor in a sub-folder",
+        print(f"plot_eye: {options.rundir} holds no {options.file}, neither itself nor in a sub-folder",
               file=sys.stderr)
         return 1
     if not (options.ui > 0 and options.stop > options.start):

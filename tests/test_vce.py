@@ -178,6 +178,20 @@ def test_only_npn13g2_counts(runs):
     ]
 
 
+def test_within_an_instance(runs):
+    # QB holds the largest V_CE of the deck, QA the largest inside x1.xqa
+    folder = runs["qb_worst"]
+    result = run_vce("--within", "x1.xqa", folder / "listing.txt", folder / "op.raw")
+    assert printed(result) == (pytest.approx(0.9, abs=1e-4), "q.x1.xqa.qnpn13g2")
+    result = run_vce("--within", "x1", folder / "listing.txt", folder / "op.raw")
+    assert printed(result) == (pytest.approx(2.0, abs=1e-4), "q.x1.xqb.qnpn13g2")
+
+
+def test_within_no_device_fails(runs):
+    folder = runs["qb_worst"]
+    assert_fails(run_vce("--within", "x2", folder / "listing.txt", folder / "op.raw"), "no npn13G2 under x2")
+
+
 def test_no_npn13g2_fails():
     assert_fails(run_vce(CASES / "vce_no_npn.txt", CASES / "vce_good.raw"), "no npn13G2")
 

@@ -1,29 +1,38 @@
 # easylight-tia
 
 easylight-tia is the analog front end of a 10 Gb/s optical receiver, drawn as
-hard IP on IHP SG13G2. A shunt-feedback transimpedance channel takes the
-current of a PIN photodiode (0.25 pF, 10 ohm) and drives a 100 ohm
-differential load at 0 V offset. A Cherry-Hooper limiting amplifier with
-loss-of-signal detection will follow it on the same die, and its rows are
-already judged as open items.
+hard IP on IHP SG13G2. It turns the current of a PIN photodiode (0.25 pF,
+10 ohm) into constant CML levels for the clock and data recovery that
+follows, and raises a loss-of-signal flag when the light is gone. It has two
+blocks on one 2.5 V supply: a shunt-feedback transimpedance channel and a
+Cherry-Hooper limiting amplifier (LA) with loss-of-signal (LOS) detection.
 
-Each half of the input stage is a cascoded npn13G2 common emitter with an
-emitter follower inside the rppd feedback loop. A matched replica half, whose
-input carries a 0.25 pF cap_cmim, makes the pair pseudo-differential, so
-supply ripple cancels between the halves. An offset loop with an sg13_hv
-error amplifier and a cap_cmim integrator sinks the mean photocurrent at the
-signal input, which holds the output at 0 V differential, the threshold of the
-next stage. A cascoded post-amplifier and a back-terminated 50 ohm driver
-follow. The pair (tia_pair) is drawn, and the other blocks are schematics.
+Each half of the channel's input stage is a cascoded npn13G2 common emitter
+with an emitter follower inside the rppd feedback loop. A matched replica
+half, whose input carries a 0.25 pF cap_cmim, makes the pair
+pseudo-differential, so supply ripple cancels between the halves. An offset
+loop with an sg13_hv error amplifier and a cap_cmim integrator sinks the mean
+photocurrent at the signal input, which holds the output at 0 V differential.
+A cascoded post-amplifier and a back-terminated 50 ohm driver follow. The
+input pair (tia_pair) is drawn, and the other blocks are schematics.
+
+The LA terminates the channel's output in 100 ohm and amplifies it through
+three Cherry-Hooper stages, each a degenerated transconductance pair into a
+transimpedance pair whose rppd feedback is closed through emitter followers,
+to a 12 mA driver with 50 ohm back-termination. Its own offset loop senses
+the last stage and corrects at the first stage's load. The LOS detector
+rectifies the second stage's output against a matched reference rectifier
+and asserts LOS through a comparator with resistor-ratio hysteresis. The LA
+is schematic throughout.
 
 ```
-            +---------------- offset_loop (sg13_hv error amplifier, cap_cmim) <-----+
-            | vsink                                                                  |
-  PD   IN   v                                                                        |
- ---->--[ tia, signal half  ]--xs------------->+----------+   +----------------+  OUTP/OUTN
-        [ tia, replica half ]--xr-------------->| postamp  |-->| driver, 50 ohm |--+--> 100 ohm
-         (0.25 pF cap_cmim)                     +----------+   +----------------+
-  IREF, EN --> [ bias: reference, cascode and sink biases, EN buffer, supply header ]
+            +--- offset_loop <---------------------+         +--- la_offset_loop <---------------+
+            |                                      |         |                                   |
+  PD  IN    v                                      |         v                                   |
+ ---->--[ tia_pair ]--[ postamp ]--[ driver ]--+---+--[ la_input ]--[ ch_stage ]x3--------+--[ la_driver ]--> DOUTP/DOUTN
+                                               |      100 ohm      (second stage's output) |      100 ohm, CML
+                                      OUTP/OUTN (100 ohm diff)              +--> [ los_detector ] --> LOS
+  IREF, EN --> [ bias ]                                    IREF_LA, EN --> [ bias, second instance ]
 ```
 
 ![Layout of tia_pair](doc/tia_pair_layout.png)
