@@ -28,14 +28,19 @@ vholdp  holdp 0   dc 0
 vholdn  holdn 0   dc 0
 
 
-* Start values for the LA's bias: with a mismatch draw the first operating
-* point otherwise fell back to a slow transient from the HBT self-heating
-* model's NaN.
-.nodeset v(xdut.vccs)={vdd-0.04} v(xdut.vbn)=0.99 v(xdut.ibias)={vdd-0.87}
+* Start values for the LA's bias and integrator: with a mismatch draw the
+* first operating point otherwise fell back to a slow transient from the HBT
+* self-heating model's NaN.
+.nodeset v(xdut.xloop.vint)={0.45*vdd+0.04} v(xdut.vccs)={vdd-0.04} v(xdut.vbn)=0.99 v(xdut.ibias)={vdd-0.87}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 echo "" > los_levels.txt
+
+* The comparator's hysteresis makes the LA's operating point bistable, and
+* Newton often lost it (Design failures, section 9.9), so a failed Newton goes
+* straight to a 40 us transient from power-on.
+optran 0 0 0 50n 40u 0
 
 * ---------------------------------------------------------------- rectifier
 * mean of the rectifier's output over one pattern period after 2 ns, at
@@ -96,11 +101,11 @@ alter rholdn r=1m
 * trtol 3 carries the first stage's self-heating model through the ramp
 * (Design failures, section 9.5).
 option trtol=3
-alter @vdcin[pwl] = [ 0 0 0.5u 12m 30.5u 1.5m 31u -12m 61u -1.5m ]
-tran 50n 61u 0 50n
-meas tran t_positive when v(los)=v(half) rise=1 from=0.6u to=30.5u
-meas tran t_negative when v(los)=v(half) rise=1 from=31.1u to=61u
-let dc_assert_mvpp = (24m-(t_positive-0.5u)*10.5m/30u-(t_negative-31u)*10.5m/30u)*1e3
+alter @vdcin[pwl] = [ 0 0 0.5u 12m 20.5u 1.5m 21u -12m 41u -1.5m ]
+tran 50n 41u 0 50n
+meas tran t_positive when v(los)=v(half) rise=1 from=0.6u to=20.5u
+meas tran t_negative when v(los)=v(half) rise=1 from=21.1u to=41u
+let dc_assert_mvpp = (24m-(t_positive-0.5u)*10.5m/20u-(t_negative-21u)*10.5m/20u)*1e3
 echo "dc_assert_mvpp $&dc_assert_mvpp" >> los_levels.txt
 .endc
 .end

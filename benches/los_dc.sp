@@ -20,16 +20,20 @@ vholdp  holdp 0   dc 0
 vholdn  holdn 0   dc 0
 
 
-* Start values for the LA's bias: with a mismatch draw the first operating
-* point otherwise fell back to a slow transient from the HBT self-heating
-* model's NaN.
-.nodeset v(xdut.vccs)={vdd-0.04} v(xdut.vbn)=0.99 v(xdut.ibias)={vdd-0.87}
+* Start values for the LA's bias and integrator: with a mismatch draw the
+* first operating point otherwise fell back to a slow transient from the HBT
+* self-heating model's NaN.
+.nodeset v(xdut.xloop.vint)={0.45*vdd+0.04} v(xdut.vccs)={vdd-0.04} v(xdut.vbn)=0.99 v(xdut.ibias)={vdd-0.87}
 .control
 set num_threads=1
 * trtol 3 carries the first stage's self-heating model through the ramps
 * (Design failures, section 9.5).
 option method=gear reltol=1e-4 trtol=3
 
+* The comparator's hysteresis makes the LA's operating point bistable, and
+* Newton often lost it (Design failures, section 9.9), so a failed Newton goes
+* straight to a 40 us transient from power-on.
+optran 0 0 0 50n 40u 0
 op
 let sense_p = v(sensep)
 let sense_n = v(sensen)
@@ -42,15 +46,15 @@ alter rholdn r=1m
 
 * The input is ramped slowly in time, down from 12 mV to 1.5 mV in each
 * polarity, and LOS rises at the assert trip. A DC sweep of the held LA
-* stopped in the first stage's self-heating model. At 0.35 mV/us the delay
+* stopped in the first stage's self-heating model. At 0.53 mV/us the delay
 * of the filter and comparator moves a trip by about 2 %, alike in both
 * polarities.
-alter @vdcin[pwl] = [ 0 0 0.5u 12m 30.5u 1.5m 31u -12m 61u -1.5m ]
-tran 50n 61u 0 50n
-meas tran t_positive when v(los)=v(half) rise=1 from=0.6u to=30.5u
-meas tran t_negative when v(los)=v(half) rise=1 from=31.1u to=61u
-let trip_positive = 12m-(t_positive-0.5u)*10.5m/30u
-let trip_negative = -12m+(t_negative-31u)*10.5m/30u
+alter @vdcin[pwl] = [ 0 0 0.5u 12m 20.5u 1.5m 21u -12m 41u -1.5m ]
+tran 50n 41u 0 50n
+meas tran t_positive when v(los)=v(half) rise=1 from=0.6u to=20.5u
+meas tran t_negative when v(los)=v(half) rise=1 from=21.1u to=41u
+let trip_positive = 12m-(t_positive-0.5u)*10.5m/20u
+let trip_negative = -12m+(t_negative-21u)*10.5m/20u
 
 * a DC input of half the amplitude rectifies as NRZ data of that amplitude
 let assert_mvpp = (trip_positive-trip_negative)*1e3

@@ -719,11 +719,11 @@ channel.
 12.4 Receiver eye
 -----------------
 
-The receiver's PRBS7 eye at DOUTP and DOUTN, 10 uApp about 200 uA, is shown
-below at every corner of signoff/limiter.toml, with 500 uApp at tt (rx_eye
-bench of «RUN», tia_pair extracted, the other blocks schematic).
+The receiver's PRBS7 eye at DOUTP and DOUTN at tt, 10 and 500 uApp about
+200 uA, is shown below (rx_eye bench of «RUN», tia_pair extracted, the other
+blocks schematic; ``make rx-eye`` draws it again).
 
-.. image:: rx_eye.png
+.. image:: rx_eye_tt.png
 
 12.5 Loss of signal
 -------------------

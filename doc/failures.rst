@@ -903,3 +903,17 @@ loop has slewed to the mean (29 us at tt), and it then switches at every
 edge, so the run now ends at 61 us. With a 20 ns step the run at ss_cold
 stopped at 40 us in the first stage's tail (timestep too small), and a
 10 ns step carries it (3.6 CPU-minutes at ss_cold).
+
+9.9 Operating point with mismatch
+---------------------------------
+With a mismatch draw, the first operating point of the LA lost Newton to a
+NaN from the HBT self-heating model, and gmin and source stepping and
+ngspice's own transient fallback failed in 5 of 18 seeds (la_offset at tt).
+Start values on the LA's vccs, vbn, ibias and the loop's integrator helped
+the others, and start values on every stage node made it worse. la_offset
+now goes from a failed Newton straight to a 40 us transient from power-on
+(``optran 0 0 0 50n 40u 0``), which carried every seed tried, at about
+30 CPU-seconds a sample. A 100 ns step or 20 us of transient did not. The
+LOS comparator's hysteresis makes the operating point bistable, and the
+DC parts of los and los_dc failed the same way in 12 of 20 seeds and at
+ss_hot and ss_cold, so they take the same fallback.

@@ -67,7 +67,8 @@ real-number model and the known limitations.
 Two commands do all set-up on a fresh machine with the tools of section 4.
 The first runs the main job, the typical PRBS7 eye, prints its figures and
 writes doc/eye_tt.png. The second builds everything, runs the tests and signs
-off. `make help` lists the other targets.
+off. `make rx-eye` runs the receiver's eye at tt, through the channel and
+the LA, and writes doc/rx_eye_tt.png. `make help` lists the other targets.
 
 ```
 make eye
@@ -86,14 +87,16 @@ prints that list.
 |---|---|---|---|
 | signoff/channel.toml | models | every row of the channel on ngspice benches, tia_pair extracted | SIGNOFF PASS |
 | signoff/tia_pair.toml | analog | DRC, LVS and extraction of the drawn pair, its loop margin | SIGNOFF PASS |
-| signoff/limiter.toml | models | the rows of the limiting amplifier, not yet built | SIGNOFF OPEN |
+| signoff/limiter.toml | models | every row of the LA and the receiver on ngspice benches, LA schematic, tia_pair extracted | «LIMITER» |
 
-Three planted faults are caught: the offset loop's clamp resistor ten times
+Four planted faults are caught: the offset loop's clamp resistor ten times
 too short (row startup_final), the post-amplifier's peaking capacitor left out
-of its sheet (the model's own bandwidth), and the replica capacitor strapped to
-the signal input in the layout (LVS). The channel has no clocked logic. EN is
-a static level that the bias block buffers with sg13_hv inverters, so the
-logic checks of the specification have nothing to judge.
+of its sheet (the model's own bandwidth), the replica capacitor strapped to
+the signal input in the layout (LVS), and the LA loop's sense capacitor drawn
+260 um square instead of 26 um (row la_loop_phase_margin). Neither block has
+clocked logic. EN is a static level that each bias instance buffers with
+sg13_hv inverters, and LOS is a comparator with an sg13_hv output stage, so
+the logic checks of the specification have nothing to judge.
 
 The last `.ci/run` on a clean clone (commit 9611a75, an empty HOME, nothing
 else running) took 17 min 41 s of wall time and 102 CPU-minutes (user and
@@ -111,12 +114,14 @@ benchmarks only, and no test is timed.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: tia (inside tia_pair), tia_pair, postamp, driver, offset_loop, bias |
+| xschem/ | leaf cells: tia (inside tia_pair), tia_pair, postamp, driver, offset_loop, bias, la_input, ch_stage, la_offset_loop, los_detector, la_driver |
 | layout/ | the drawing script of tia_pair and the script of its picture |
 | netlist/channel.sp | the channel above the leaf cells (channel_open, channel) |
+| netlist/limiter.sp | the LA above its leaf cells (la_open, la) |
+| netlist/receiver.sp | channel and LA joined (receiver) |
 | benches/ | ngspice decks, one a bench, the model bench's decks, generated stimuli |
 | model/ | the real-number SystemVerilog model of the channel and its record testbench |
-| easylight/ | eye, noise, V_CE and overload extractors, PRBS generator, model fits and benches, finger merge of the extraction |
+| easylight/ | eye, noise, V_CE, overload, settling and LOS-level extractors, PRBS generator, model fits and benches, finger merge of the extraction |
 | scripts/ | sizing sweep, datasheet tables and curves, crossed-corner runs |
 | signoff/ | configurations, the locked limits, the pending list |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
