@@ -737,3 +737,25 @@ rectifies to about 4 mVpp of NRZ amplitude, below the assert level, and the
 sensitivity of 12.6 uApp at the channel's lowest transimpedance is about
 19 mVpp, above the deassert level. The figures of section 12.3 are referred
 to the differential amplitude at INP and INN.
+
+12.6 Known limitations
+----------------------
+
+The following hold for this first cut of the LA and are listed in
+signoff/pending where a row judges them.
+
+- The LA is simulated from its schematics with estimated wire loads. Its
+  core is not drawn yet.
+- The LOS assert level meets its window at tt but moves with temperature by
+  about 3 dB each way, because the replica that sets the threshold follows
+  one stage's transconductance while the tap sits after two stages (section
+  12.3 gives the figures at every corner).
+- The LOS comparator's hysteresis makes the LA's operating point bistable,
+  and ngspice loses Newton there with some mismatch draws. The benches then
+  take the operating point from a 40 us transient from power-on, and the
+  figures of the draws that still fail are missing from the spread row.
+- The small-signal bandwidth of the LA alone is 9.5 GHz at ss_hot, below the
+  11 GHz of its plan. The receiver's eye and jitter rows hold there.
+- LOS is low while EN is low, because its output stage runs from the LA's
+  switched supply. A host reads LOS only with EN high.
+- The real-number model does not include the LA yet.

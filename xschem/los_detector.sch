@@ -322,7 +322,7 @@ C {lab_pin.sym} 3240 -200 0 0 {name=l198 lab=nbias}
 C {lab_pin.sym} 3280 -170 0 1 {name=l199 lab=vee}
 C {lab_pin.sym} 3280 -200 0 1 {name=l200 lab=vee}
 T {four instances a side for a low offset,
-tail of 4 nbias units} 3020 -140 0 0 0.2 0.2 {}
+40 uA tail} 3020 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4040 -420 0 0 {name=MC1 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4060 -450 0 1 {name=l201 lab=cd1}
 C {lab_pin.sym} 4020 -420 0 0 {name=l202 lab=dp}
@@ -363,180 +363,190 @@ C {lab_pin.sym} 4380 -200 0 1 {name=l228 lab=vee}
 T {----------------------------------------
 Threshold current, replica of a gain pair
 ----------------------------------------} 0 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 20 -300 0 0 {name=RTOP w=0.5e-6 l=540e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -300 0 0 {name=RTOP w=0.5e-6 l=270e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -330 0 1 {name=l229 lab=vccs}
 C {lab_pin.sym} 20 -270 0 1 {name=l230 lab=gp}
 C {sg13g2_pr/rppd.sym} 20 -200 0 0 {name=RLEV w=0.5e-6 l=23e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -230 0 1 {name=l231 lab=gp}
-C {lab_pin.sym} 20 -170 0 1 {name=l232 lab=gstep}
-C {sg13g2_pr/rppd.sym} 20 -130 0 0 {name=RHYS w=0.5e-6 l=12.7e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 -160 0 1 {name=l233 lab=gstep}
-C {lab_pin.sym} 20 -100 0 1 {name=l234 lab=gn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -130 0 0 {name=MSH l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 160 -100 0 1 {name=l235 lab=gn}
-C {lab_pin.sym} 120 -130 0 0 {name=l236 lab=los}
-C {lab_pin.sym} 160 -160 0 1 {name=l237 lab=gstep}
-C {lab_pin.sym} 160 -130 0 1 {name=l238 lab=vccs}
+C {lab_pin.sym} 20 -170 0 1 {name=l232 lab=gn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=MLV l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -110 0 1 {name=l239 lab=gn}
-C {lab_pin.sym} -20 -80 0 0 {name=l240 lab=nbias}
-C {lab_pin.sym} 20 -50 0 1 {name=l241 lab=vee}
-C {lab_pin.sym} 20 -80 0 1 {name=l242 lab=vee}
-T {RLEV sets the assert level. MSH shorts
-RHYS while LOS is low, so RHYS / RLEV
-sets the hysteresis.} 60 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -110 0 1 {name=l233 lab=gn}
+C {lab_pin.sym} -20 -80 0 0 {name=l234 lab=nbias}
+C {lab_pin.sym} 20 -50 0 1 {name=l235 lab=vee}
+C {lab_pin.sym} 20 -80 0 1 {name=l236 lab=vee}
+T {RLEV sets the assert level} 60 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=QGP1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 -330 0 1 {name=l243 lab=dgp}
-C {lab_pin.sym} 280 -300 0 0 {name=l244 lab=gp}
-C {lab_pin.sym} 320 -270 0 1 {name=l245 lab=egp1}
-C {lab_pin.sym} 320 -300 0 1 {name=l246 lab=vee}
+C {lab_pin.sym} 320 -330 0 1 {name=l237 lab=dgp}
+C {lab_pin.sym} 280 -300 0 0 {name=l238 lab=gp}
+C {lab_pin.sym} 320 -270 0 1 {name=l239 lab=egp1}
+C {lab_pin.sym} 320 -300 0 1 {name=l240 lab=vee}
 C {sg13g2_pr/rppd.sym} 320 -210 0 0 {name=RGP1 w=0.5e-6 l=38.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 -240 0 1 {name=l247 lab=egp1}
-C {lab_pin.sym} 320 -180 0 1 {name=l248 lab=gtail}
+C {lab_pin.sym} 320 -240 0 1 {name=l241 lab=egp1}
+C {lab_pin.sym} 320 -180 0 1 {name=l242 lab=gtail}
 C {sg13g2_pr/npn13G2.sym} 780 -300 0 0 {name=QGN1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 800 -330 0 1 {name=l249 lab=dgn}
-C {lab_pin.sym} 760 -300 0 0 {name=l250 lab=gn}
-C {lab_pin.sym} 800 -270 0 1 {name=l251 lab=egn1}
-C {lab_pin.sym} 800 -300 0 1 {name=l252 lab=vee}
+C {lab_pin.sym} 800 -330 0 1 {name=l243 lab=dgn}
+C {lab_pin.sym} 760 -300 0 0 {name=l244 lab=gn}
+C {lab_pin.sym} 800 -270 0 1 {name=l245 lab=egn1}
+C {lab_pin.sym} 800 -300 0 1 {name=l246 lab=vee}
 C {sg13g2_pr/rppd.sym} 800 -210 0 0 {name=RGN1 w=0.5e-6 l=38.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -240 0 1 {name=l253 lab=egn1}
-C {lab_pin.sym} 800 -180 0 1 {name=l254 lab=gtail}
+C {lab_pin.sym} 800 -240 0 1 {name=l247 lab=egn1}
+C {lab_pin.sym} 800 -180 0 1 {name=l248 lab=gtail}
 C {sg13g2_pr/npn13G2.sym} 420 -300 0 0 {name=QGP2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 440 -330 0 1 {name=l255 lab=dgp}
-C {lab_pin.sym} 400 -300 0 0 {name=l256 lab=gp}
-C {lab_pin.sym} 440 -270 0 1 {name=l257 lab=egp2}
-C {lab_pin.sym} 440 -300 0 1 {name=l258 lab=vee}
+C {lab_pin.sym} 440 -330 0 1 {name=l249 lab=dgp}
+C {lab_pin.sym} 400 -300 0 0 {name=l250 lab=gp}
+C {lab_pin.sym} 440 -270 0 1 {name=l251 lab=egp2}
+C {lab_pin.sym} 440 -300 0 1 {name=l252 lab=vee}
 C {sg13g2_pr/rppd.sym} 440 -210 0 0 {name=RGP2 w=0.5e-6 l=38.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 440 -240 0 1 {name=l259 lab=egp2}
-C {lab_pin.sym} 440 -180 0 1 {name=l260 lab=gtail}
+C {lab_pin.sym} 440 -240 0 1 {name=l253 lab=egp2}
+C {lab_pin.sym} 440 -180 0 1 {name=l254 lab=gtail}
 C {sg13g2_pr/npn13G2.sym} 900 -300 0 0 {name=QGN2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 -330 0 1 {name=l261 lab=dgn}
-C {lab_pin.sym} 880 -300 0 0 {name=l262 lab=gn}
-C {lab_pin.sym} 920 -270 0 1 {name=l263 lab=egn2}
-C {lab_pin.sym} 920 -300 0 1 {name=l264 lab=vee}
+C {lab_pin.sym} 920 -330 0 1 {name=l255 lab=dgn}
+C {lab_pin.sym} 880 -300 0 0 {name=l256 lab=gn}
+C {lab_pin.sym} 920 -270 0 1 {name=l257 lab=egn2}
+C {lab_pin.sym} 920 -300 0 1 {name=l258 lab=vee}
 C {sg13g2_pr/rppd.sym} 920 -210 0 0 {name=RGN2 w=0.5e-6 l=38.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 -240 0 1 {name=l265 lab=egn2}
-C {lab_pin.sym} 920 -180 0 1 {name=l266 lab=gtail}
+C {lab_pin.sym} 920 -240 0 1 {name=l259 lab=egn2}
+C {lab_pin.sym} 920 -180 0 1 {name=l260 lab=gtail}
 C {sg13g2_pr/npn13G2.sym} 540 -300 0 0 {name=QGP3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 560 -330 0 1 {name=l267 lab=dgp}
-C {lab_pin.sym} 520 -300 0 0 {name=l268 lab=gp}
-C {lab_pin.sym} 560 -270 0 1 {name=l269 lab=egp3}
-C {lab_pin.sym} 560 -300 0 1 {name=l270 lab=vee}
+C {lab_pin.sym} 560 -330 0 1 {name=l261 lab=dgp}
+C {lab_pin.sym} 520 -300 0 0 {name=l262 lab=gp}
+C {lab_pin.sym} 560 -270 0 1 {name=l263 lab=egp3}
+C {lab_pin.sym} 560 -300 0 1 {name=l264 lab=vee}
 C {sg13g2_pr/rppd.sym} 560 -210 0 0 {name=RGP3 w=0.5e-6 l=38.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 -240 0 1 {name=l271 lab=egp3}
-C {lab_pin.sym} 560 -180 0 1 {name=l272 lab=gtail}
+C {lab_pin.sym} 560 -240 0 1 {name=l265 lab=egp3}
+C {lab_pin.sym} 560 -180 0 1 {name=l266 lab=gtail}
 C {sg13g2_pr/npn13G2.sym} 1020 -300 0 0 {name=QGN3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1040 -330 0 1 {name=l273 lab=dgn}
-C {lab_pin.sym} 1000 -300 0 0 {name=l274 lab=gn}
-C {lab_pin.sym} 1040 -270 0 1 {name=l275 lab=egn3}
-C {lab_pin.sym} 1040 -300 0 1 {name=l276 lab=vee}
+C {lab_pin.sym} 1040 -330 0 1 {name=l267 lab=dgn}
+C {lab_pin.sym} 1000 -300 0 0 {name=l268 lab=gn}
+C {lab_pin.sym} 1040 -270 0 1 {name=l269 lab=egn3}
+C {lab_pin.sym} 1040 -300 0 1 {name=l270 lab=vee}
 C {sg13g2_pr/rppd.sym} 1040 -210 0 0 {name=RGN3 w=0.5e-6 l=38.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 -240 0 1 {name=l277 lab=egn3}
-C {lab_pin.sym} 1040 -180 0 1 {name=l278 lab=gtail}
+C {lab_pin.sym} 1040 -240 0 1 {name=l271 lab=egn3}
+C {lab_pin.sym} 1040 -180 0 1 {name=l272 lab=gtail}
 C {sg13g2_pr/npn13G2.sym} 660 -300 0 0 {name=QGP4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 680 -330 0 1 {name=l279 lab=dgp}
-C {lab_pin.sym} 640 -300 0 0 {name=l280 lab=gp}
-C {lab_pin.sym} 680 -270 0 1 {name=l281 lab=egp4}
-C {lab_pin.sym} 680 -300 0 1 {name=l282 lab=vee}
+C {lab_pin.sym} 680 -330 0 1 {name=l273 lab=dgp}
+C {lab_pin.sym} 640 -300 0 0 {name=l274 lab=gp}
+C {lab_pin.sym} 680 -270 0 1 {name=l275 lab=egp4}
+C {lab_pin.sym} 680 -300 0 1 {name=l276 lab=vee}
 C {sg13g2_pr/rppd.sym} 680 -210 0 0 {name=RGP4 w=0.5e-6 l=38.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 -240 0 1 {name=l283 lab=egp4}
-C {lab_pin.sym} 680 -180 0 1 {name=l284 lab=gtail}
+C {lab_pin.sym} 680 -240 0 1 {name=l277 lab=egp4}
+C {lab_pin.sym} 680 -180 0 1 {name=l278 lab=gtail}
 C {sg13g2_pr/npn13G2.sym} 1140 -300 0 0 {name=QGN4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1160 -330 0 1 {name=l285 lab=dgn}
-C {lab_pin.sym} 1120 -300 0 0 {name=l286 lab=gn}
-C {lab_pin.sym} 1160 -270 0 1 {name=l287 lab=egn4}
-C {lab_pin.sym} 1160 -300 0 1 {name=l288 lab=vee}
+C {lab_pin.sym} 1160 -330 0 1 {name=l279 lab=dgn}
+C {lab_pin.sym} 1120 -300 0 0 {name=l280 lab=gn}
+C {lab_pin.sym} 1160 -270 0 1 {name=l281 lab=egn4}
+C {lab_pin.sym} 1160 -300 0 1 {name=l282 lab=vee}
 C {sg13g2_pr/rppd.sym} 1160 -210 0 0 {name=RGN4 w=0.5e-6 l=38.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1160 -240 0 1 {name=l289 lab=egn4}
-C {lab_pin.sym} 1160 -180 0 1 {name=l290 lab=gtail}
+C {lab_pin.sym} 1160 -240 0 1 {name=l283 lab=egn4}
+C {lab_pin.sym} 1160 -180 0 1 {name=l284 lab=gtail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 -80 0 0 {name=MTG l=10u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 -110 0 1 {name=l291 lab=gtail}
-C {lab_pin.sym} 600 -80 0 0 {name=l292 lab=nbias}
-C {lab_pin.sym} 640 -50 0 1 {name=l293 lab=vee}
-C {lab_pin.sym} 640 -80 0 1 {name=l294 lab=vee}
+C {lab_pin.sym} 640 -110 0 1 {name=l285 lab=gtail}
+C {lab_pin.sym} 600 -80 0 0 {name=l286 lab=nbias}
+C {lab_pin.sym} 640 -50 0 1 {name=l287 lab=vee}
+C {lab_pin.sym} 640 -80 0 1 {name=l288 lab=vee}
 T {I R_E of the replica sets how the
 threshold follows temperature} 300 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -380 0 0 {name=MDP l=4u w=160u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -350 0 1 {name=l295 lab=dgp}
-C {lab_pin.sym} 1280 -380 0 0 {name=l296 lab=dgp}
-C {lab_pin.sym} 1320 -410 0 1 {name=l297 lab=vccs}
-C {lab_pin.sym} 1320 -380 0 1 {name=l298 lab=vccs}
+C {lab_pin.sym} 1320 -350 0 1 {name=l289 lab=dgp}
+C {lab_pin.sym} 1280 -380 0 0 {name=l290 lab=dgp}
+C {lab_pin.sym} 1320 -410 0 1 {name=l291 lab=vccs}
+C {lab_pin.sym} 1320 -380 0 1 {name=l292 lab=vccs}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 -380 0 0 {name=MDN l=4u w=160u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 -350 0 1 {name=l299 lab=dgn}
-C {lab_pin.sym} 1440 -380 0 0 {name=l300 lab=dgn}
-C {lab_pin.sym} 1480 -410 0 1 {name=l301 lab=vccs}
-C {lab_pin.sym} 1480 -380 0 1 {name=l302 lab=vccs}
+C {lab_pin.sym} 1480 -350 0 1 {name=l293 lab=dgn}
+C {lab_pin.sym} 1440 -380 0 0 {name=l294 lab=dgn}
+C {lab_pin.sym} 1480 -410 0 1 {name=l295 lab=vccs}
+C {lab_pin.sym} 1480 -380 0 1 {name=l296 lab=vccs}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -380 0 0 {name=MRP l=4u w=160u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1640 -350 0 1 {name=l303 lab=difference}
-C {lab_pin.sym} 1600 -380 0 0 {name=l304 lab=dgp}
-C {lab_pin.sym} 1640 -410 0 1 {name=l305 lab=vccs}
-C {lab_pin.sym} 1640 -380 0 1 {name=l306 lab=vccs}
+C {lab_pin.sym} 1640 -350 0 1 {name=l297 lab=difference}
+C {lab_pin.sym} 1600 -380 0 0 {name=l298 lab=dgp}
+C {lab_pin.sym} 1640 -410 0 1 {name=l299 lab=vccs}
+C {lab_pin.sym} 1640 -380 0 1 {name=l300 lab=vccs}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -380 0 0 {name=MRN l=4u w=160u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1800 -350 0 1 {name=l307 lab=nmirror}
-C {lab_pin.sym} 1760 -380 0 0 {name=l308 lab=dgn}
-C {lab_pin.sym} 1800 -410 0 1 {name=l309 lab=vccs}
-C {lab_pin.sym} 1800 -380 0 1 {name=l310 lab=vccs}
+C {lab_pin.sym} 1800 -350 0 1 {name=l301 lab=nmirror}
+C {lab_pin.sym} 1760 -380 0 0 {name=l302 lab=dgn}
+C {lab_pin.sym} 1800 -410 0 1 {name=l303 lab=vccs}
+C {lab_pin.sym} 1800 -380 0 1 {name=l304 lab=vccs}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -160 0 0 {name=MNN l=10u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1800 -190 0 1 {name=l311 lab=nmirror}
-C {lab_pin.sym} 1760 -160 0 0 {name=l312 lab=nmirror}
-C {lab_pin.sym} 1800 -130 0 1 {name=l313 lab=vee}
-C {lab_pin.sym} 1800 -160 0 1 {name=l314 lab=vee}
+C {lab_pin.sym} 1800 -190 0 1 {name=l305 lab=nmirror}
+C {lab_pin.sym} 1760 -160 0 0 {name=l306 lab=nmirror}
+C {lab_pin.sym} 1800 -130 0 1 {name=l307 lab=vee}
+C {lab_pin.sym} 1800 -160 0 1 {name=l308 lab=vee}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -160 0 0 {name=MNM l=10u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1960 -190 0 1 {name=l315 lab=difference}
-C {lab_pin.sym} 1920 -160 0 0 {name=l316 lab=nmirror}
-C {lab_pin.sym} 1960 -130 0 1 {name=l317 lab=vee}
-C {lab_pin.sym} 1960 -160 0 1 {name=l318 lab=vee}
+C {lab_pin.sym} 1960 -190 0 1 {name=l309 lab=difference}
+C {lab_pin.sym} 1920 -160 0 0 {name=l310 lab=nmirror}
+C {lab_pin.sym} 1960 -130 0 1 {name=l311 lab=vee}
+C {lab_pin.sym} 1960 -160 0 1 {name=l312 lab=vee}
 T {MNM takes the copy of the n side from
 the p side, so MNT carries the replica's
 difference current alone} 1620 -80 0 0 0.2 0.2 {}
 T {----------------------------------------
-Threshold sink
+Threshold sink and hysteresis
 ----------------------------------------} 2000 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -160 0 0 {name=MNT l=10u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -190 0 1 {name=l319 lab=difference}
-C {lab_pin.sym} 2080 -160 0 0 {name=l320 lab=difference}
-C {lab_pin.sym} 2120 -130 0 1 {name=l321 lab=vee}
-C {lab_pin.sym} 2120 -160 0 1 {name=l322 lab=vee}
+C {lab_pin.sym} 2120 -190 0 1 {name=l313 lab=difference}
+C {lab_pin.sym} 2080 -160 0 0 {name=l314 lab=difference}
+C {lab_pin.sym} 2120 -130 0 1 {name=l315 lab=vee}
+C {lab_pin.sym} 2120 -160 0 1 {name=l316 lab=vee}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2260 -160 0 0 {name=MTH l=10u w=42u ng=21 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 -190 0 1 {name=l323 lab=cref}
-C {lab_pin.sym} 2240 -160 0 0 {name=l324 lab=difference}
-C {lab_pin.sym} 2280 -130 0 1 {name=l325 lab=vee}
-C {lab_pin.sym} 2280 -160 0 1 {name=l326 lab=vee}
+C {lab_pin.sym} 2280 -190 0 1 {name=l317 lab=cref}
+C {lab_pin.sym} 2240 -160 0 0 {name=l318 lab=difference}
+C {lab_pin.sym} 2280 -130 0 1 {name=l319 lab=vee}
+C {lab_pin.sym} 2280 -160 0 1 {name=l320 lab=vee}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2420 -160 0 0 {name=MHY l=10u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2440 -190 0 1 {name=l321 lab=step}
+C {lab_pin.sym} 2400 -160 0 0 {name=l322 lab=difference}
+C {lab_pin.sym} 2440 -130 0 1 {name=l323 lab=vee}
+C {lab_pin.sym} 2440 -160 0 1 {name=l324 lab=vee}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 -400 0 0 {name=MSA l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2440 -370 0 1 {name=l325 lab=cref}
+C {lab_pin.sym} 2400 -400 0 0 {name=l326 lab=losb}
+C {lab_pin.sym} 2440 -430 0 1 {name=l327 lab=step}
+C {lab_pin.sym} 2440 -400 0 1 {name=l328 lab=vccs}
+T {MTH / MNT sets the assert level at
+the same 2 um fingers as MHY} 2100 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -400 0 0 {name=MSB l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2600 -370 0 1 {name=l329 lab=vccs}
+C {lab_pin.sym} 2560 -400 0 0 {name=l330 lab=los}
+C {lab_pin.sym} 2600 -430 0 1 {name=l331 lab=step}
+C {lab_pin.sym} 2600 -400 0 1 {name=l332 lab=vccs}
+T {MHY is steered to cref while LOS is
+high and to vccs while it is low, so
+MHY / MTH sets the hysteresis} 2420 -300 0 0 0.2 0.2 {}
 T {----------------------------------------
 Output
 ----------------------------------------} 4500 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4520 -560 0 0 {name=MNA1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4540 -530 0 1 {name=l327 lab=losb}
-C {lab_pin.sym} 4500 -560 0 0 {name=l328 lab=cmp}
-C {lab_pin.sym} 4540 -590 0 1 {name=l329 lab=vccs}
-C {lab_pin.sym} 4540 -560 0 1 {name=l330 lab=vccs}
+C {lab_pin.sym} 4540 -530 0 1 {name=l333 lab=losb}
+C {lab_pin.sym} 4500 -560 0 0 {name=l334 lab=cmp}
+C {lab_pin.sym} 4540 -590 0 1 {name=l335 lab=vccs}
+C {lab_pin.sym} 4540 -560 0 1 {name=l336 lab=vccs}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4660 -560 0 0 {name=MNA2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4680 -530 0 1 {name=l331 lab=losb}
-C {lab_pin.sym} 4640 -560 0 0 {name=l332 lab=en}
-C {lab_pin.sym} 4680 -590 0 1 {name=l333 lab=vccs}
-C {lab_pin.sym} 4680 -560 0 1 {name=l334 lab=vccs}
+C {lab_pin.sym} 4680 -530 0 1 {name=l337 lab=losb}
+C {lab_pin.sym} 4640 -560 0 0 {name=l338 lab=en}
+C {lab_pin.sym} 4680 -590 0 1 {name=l339 lab=vccs}
+C {lab_pin.sym} 4680 -560 0 1 {name=l340 lab=vccs}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4520 -400 0 0 {name=MNA3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4540 -430 0 1 {name=l335 lab=losb}
-C {lab_pin.sym} 4500 -400 0 0 {name=l336 lab=cmp}
-C {lab_pin.sym} 4540 -370 0 1 {name=l337 lab=nand}
-C {lab_pin.sym} 4540 -400 0 1 {name=l338 lab=vee}
+C {lab_pin.sym} 4540 -430 0 1 {name=l341 lab=losb}
+C {lab_pin.sym} 4500 -400 0 0 {name=l342 lab=cmp}
+C {lab_pin.sym} 4540 -370 0 1 {name=l343 lab=nand}
+C {lab_pin.sym} 4540 -400 0 1 {name=l344 lab=vee}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4520 -280 0 0 {name=MNA4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4540 -310 0 1 {name=l339 lab=nand}
-C {lab_pin.sym} 4500 -280 0 0 {name=l340 lab=en}
-C {lab_pin.sym} 4540 -250 0 1 {name=l341 lab=vee}
-C {lab_pin.sym} 4540 -280 0 1 {name=l342 lab=vee}
+C {lab_pin.sym} 4540 -310 0 1 {name=l345 lab=nand}
+C {lab_pin.sym} 4500 -280 0 0 {name=l346 lab=en}
+C {lab_pin.sym} 4540 -250 0 1 {name=l347 lab=vee}
+C {lab_pin.sym} 4540 -280 0 1 {name=l348 lab=vee}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4820 -560 0 0 {name=MIP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4840 -530 0 1 {name=l343 lab=los}
-C {lab_pin.sym} 4800 -560 0 0 {name=l344 lab=losb}
-C {lab_pin.sym} 4840 -590 0 1 {name=l345 lab=vccs}
-C {lab_pin.sym} 4840 -560 0 1 {name=l346 lab=vccs}
+C {lab_pin.sym} 4840 -530 0 1 {name=l349 lab=los}
+C {lab_pin.sym} 4800 -560 0 0 {name=l350 lab=losb}
+C {lab_pin.sym} 4840 -590 0 1 {name=l351 lab=vccs}
+C {lab_pin.sym} 4840 -560 0 1 {name=l352 lab=vccs}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4820 -400 0 0 {name=MIN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4840 -430 0 1 {name=l347 lab=los}
-C {lab_pin.sym} 4800 -400 0 0 {name=l348 lab=losb}
-C {lab_pin.sym} 4840 -370 0 1 {name=l349 lab=vee}
-C {lab_pin.sym} 4840 -400 0 1 {name=l350 lab=vee}
+C {lab_pin.sym} 4840 -430 0 1 {name=l353 lab=los}
+C {lab_pin.sym} 4800 -400 0 0 {name=l354 lab=losb}
+C {lab_pin.sym} 4840 -370 0 1 {name=l355 lab=vee}
+C {lab_pin.sym} 4840 -400 0 1 {name=l356 lab=vee}
 C {sg13g2_pr/cap_cpara.sym} 4960 -400 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4960 -430 0 1 {name=l351 lab=los}
-C {lab_pin.sym} 4960 -370 0 1 {name=l352 lab=vee}
+C {lab_pin.sym} 4960 -430 0 1 {name=l357 lab=los}
+C {lab_pin.sym} 4960 -370 0 1 {name=l358 lab=vee}
 T {en gates the flag, so LOS stays low
 while the block is disabled} 4520 -200 0 0 0.2 0.2 {}
