@@ -10,10 +10,6 @@ ven     enx  0    {vdd}
 xdut    inp inn doutp doutn los iref_la en vcc 0 la
 
 
-* Start values for the LA's bias and integrator: with a mismatch draw the
-* first operating point otherwise fell back to a slow transient from the HBT
-* self-heating model's NaN.
-.nodeset v(xdut.xopen.xloop.vint)={0.45*vdd+0.04} v(xdut.xopen.vccs)={vdd-0.04} v(xdut.xopen.vbn)=0.99 v(xdut.xopen.ibias)={vdd-0.87}
 .control
 set num_threads=1
 

@@ -18,10 +18,6 @@ iprobep 0 lastp dc 0 ac 0
 iproben 0 lastn dc 0 ac 0
 
 
-* Start values for the LA's bias and integrator: with a mismatch draw the
-* first operating point otherwise fell back to a slow transient from the HBT
-* self-heating model's NaN.
-.nodeset v(xdut.xloop.vint)={0.45*vdd+0.04} v(xdut.vccs)={vdd-0.04} v(xdut.vbn)=0.99 v(xdut.ibias)={vdd-0.87}
 .control
 set num_threads=1
 

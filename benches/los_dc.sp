@@ -20,10 +20,6 @@ vholdp  holdp 0   dc 0
 vholdn  holdn 0   dc 0
 
 
-* Start values for the LA's bias and integrator: with a mismatch draw the
-* first operating point otherwise fell back to a slow transient from the HBT
-* self-heating model's NaN.
-.nodeset v(xdut.xloop.vint)={0.45*vdd+0.04} v(xdut.vccs)={vdd-0.04} v(xdut.vbn)=0.99 v(xdut.ibias)={vdd-0.87}
 .control
 set num_threads=1
 * trtol 3 carries the first stage's self-heating model through the ramps

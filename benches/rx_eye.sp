@@ -14,10 +14,6 @@ ven     enx  0    {vdd}
 xdut    in doutp doutn los iref iref_la en vcc 0 receiver
 
 
-* Start values for the LA's bias and integrator: with a mismatch draw the
-* first operating point otherwise fell back to a slow transient from the HBT
-* self-heating model's NaN.
-.nodeset v(xdut.xla.xopen.xloop.vint)={0.45*vdd+0.04} v(xdut.xla.xopen.vccs)={vdd-0.04} v(xdut.xla.xopen.vbn)=0.99 v(xdut.xla.xopen.ibias)={vdd-0.87}
 .control
 set num_threads=1
 tran 1p 15.3n 0 1p

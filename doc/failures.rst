@@ -916,4 +916,22 @@ now goes from a failed Newton straight to a 40 us transient from power-on
 30 CPU-seconds a sample. A 100 ns step or 20 us of transient did not. The
 LOS comparator's hysteresis makes the operating point bistable, and the
 DC parts of los and los_dc failed the same way in 12 of 20 seeds and at
-ss_hot and ss_cold, so they take the same fallback.
+ss_hot and ss_cold, so they take the same fallback. The same start values
+in the other benches, written for tt, stopped la_loop at ss_hot, so only
+la_offset keeps them.
+
+9.10 Threshold as a replica current
+-----------------------------------
+The reference string could not give the +-123 mV that 8.5 mVpp makes at the
+second stage's output, because its top node would sit about 175 mV above
+the tap's common mode, 0.24 V below vccs, where the PMOS mirror feeding it
+leaves saturation. A version with the reference rectifier's bases on the
+common mode and the threshold as a current drawn from one collector, 5.25
+times the replica pair's difference current, asserted at 8.53 mVpp with
+3.5 dB of hysteresis at tt, but at 12.74, 5.93 and 5.05 mVpp at ss_hot,
+ss_cold and ff_cold (los bench), because the replica follows one stage's
+transconductance while the tap follows two. Its operating point failed at
+ss_hot in la_ac, la_loop and los and in 9 of the 20 los_dc samples
+(signoff run of signoff/limiter.toml at commit c6cebdc). The string version
+is back until a threshold that follows both stages and converges is found,
+and the LOS rows stand open with its figures.
