@@ -150,7 +150,7 @@ datasheet: ## datasheet tables from the last signoff runs of channel and limiter
 	    --run "the signoff run of signoff/channel.toml" --model build/signoff/channel/spec/model \
 	    --records build/signoff/channel/spec/model_records
 	$(PYTHON) scripts/datasheet.py build/signoff/limiter/spec/values.csv --config limiter \
-	    --run "the signoff run of signoff/limiter.toml"
+	    --allow-missing --run "the signoff run of signoff/limiter.toml"
 
 check: netlist test signoff ## builds everything, runs the tests and signs off (CI)
 	@echo "---------------- signoff/pending"

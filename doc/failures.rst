@@ -933,5 +933,8 @@ ss_cold and ff_cold (los bench), because the replica follows one stage's
 transconductance while the tap follows two. Its operating point failed at
 ss_hot in la_ac, la_loop and los and in 9 of the 20 los_dc samples
 (signoff run of signoff/limiter.toml at commit c6cebdc). The string version
-is back until a threshold that follows both stages and converges is found,
-and the LOS rows stand open with its figures.
+is back until a threshold that follows both stages and converges is found.
+The first restore took the file from a commit made while the replica version
+was being drawn, and ch_loop and la_loop then lost their operating point at
+tt (signoff run at commit 1283ae9, stopped), so the string version was
+taken again from a copy made before that work began.

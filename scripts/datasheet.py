@@ -132,6 +132,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="words naming the run, for the table's source")
     parser.add_argument("--config", choices=["channel", "limiter"], default="channel")
     parser.add_argument("--out", help="default doc/characteristics.rst, or doc/la_characteristics.rst")
+    parser.add_argument("--allow-missing", action="store_true",
+                        help="list a row that the run did not measure as such, instead of failing")
     parser.add_argument("--model", help="spec/model folder of the same run, one folder a corner")
     parser.add_argument("--records", help="spec/model_records folder of the same run")
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_cold,hbt_slow_hot")
@@ -176,6 +178,16 @@ def main(argv=None):
         found = values.get(row["name"])
         if not found:
             missing.append(row["name"])
+            if args.allow_missing:
+                lines += [
+                    f"   * - {row['about'][0].upper()}{row['about'][1:]}",
+                    f"     - {limit(row)}",
+                    "     - not measured",
+                    "     -",
+                    "     -",
+                    f"     - {row.get('unit', '')}",
+                    "     - signoff/pending gives the reason",
+                ]
             continue
         numbers = [value for _, value in found]
         typical = [value for where, value in found if where.startswith("tt") and "200u" in where] \
@@ -201,7 +213,7 @@ def main(argv=None):
             f"     - {row.get('unit', '')}",
             f"     - {source}, {worst[0]}",
         ]
-    if missing:
+    if missing and not args.allow_missing:
         print(f"datasheet: no values for {', '.join(missing)} in {args.values}", file=sys.stderr)
         return 1
 

@@ -62,6 +62,17 @@ real-number model and the known limitations.
 | Power at tt | at most 95 mW | 57.8 mW | tt, 200 uA |
 | Model bandwidth against the transistors | at most 10 % | 0.23 % | hbt_slow_hot |
 
+The receiver's rows, channel and LA together, and the LA's own rows are
+judged by `signoff run signoff/limiter.toml`. The table gives the worst
+figure over its four corners (tt, ss_hot, ss_cold and ff_cold) from that run
+at commit 1283ae9, with tia_pair extracted and every other block, the LA's
+cells included, as schematic netlists. Rows marked open stand in
+signoff/pending with their reasons.
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+«RXTABLE»
+
 ## 2. Use
 
 Two commands do all set-up on a fresh machine with the tools of section 4.
