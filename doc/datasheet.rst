@@ -720,7 +720,7 @@ channel.
 -----------------
 
 The receiver's PRBS7 eye at DOUTP and DOUTN at tt, 10 and 500 uApp about
-200 uA, is shown below (rx_eye bench of «RUN», tia_pair extracted, the other
+200 uA, is shown below (rx_eye bench of the clean-clone CI run at commit 2c7f63f, tia_pair extracted, the other
 blocks schematic; ``make rx-eye`` draws it again).
 
 .. image:: rx_eye_tt.png
@@ -729,14 +729,16 @@ blocks schematic; ``make rx-eye`` draws it again).
 -------------------
 
 LOS compares the rectified level of the second stage's output, filtered over
-about 20 ns, with that of a reference rectifier whose input follows a replica
-of the first stage's transconductance pair. A full-wave rectifier gives
-nearly the same output for a long run of one bit as at a transition, so
-PRBS31's runs of 31 bits do not trip it. The channel's own noise at 85 C
-rectifies to about 4 mVpp of NRZ amplitude, below the assert level, and the
-sensitivity of 12.6 uApp at the channel's lowest transimpedance is about
-19 mVpp, above the deassert level. The figures of section 12.3 are referred
-to the differential amplitude at INP and INN.
+about 20 ns, with that of a reference rectifier whose bases sit on a
+resistor string fed from a replica of the first stage's transconductance
+pair. A full-wave rectifier gives nearly the same output for a long run of
+one bit as at a transition, so PRBS31's runs of 31 bits do not trip it. The
+assert level must lie above the channel's own noise at 85 C, which rectifies
+to about 4 mVpp of NRZ amplitude, and the deassert level below the 19 mVpp
+that the sensitivity of 12.6 uApp gives at the channel's lowest
+transimpedance. The present threshold does not meet that window yet
+(section 12.6 and signoff/pending). Amplitudes are referred to the
+differential voltage at INP and INN.
 
 12.6 Known limitations
 ----------------------
@@ -746,14 +748,16 @@ signoff/pending where a row judges them.
 
 - The LA is simulated from its schematics with estimated wire loads. Its
   core is not drawn yet.
-- The LOS assert level meets its window at tt but moves with temperature by
-  about 3 dB each way, because the replica that sets the threshold follows
-  one stage's transconductance while the tap sits after two stages (section
-  12.3 gives the figures at every corner).
+- The LOS assert level lies near 2.2 mVpp at tt, below its 6 to 12 mVpp
+  window, because the reference string cannot reach the threshold that
+  8.5 mVpp makes at the second stage's output. A threshold set by a replica
+  current met tt (8.53 mVpp) but moved by about 3 dB each way over
+  temperature and lost the operating point at ss_hot (Design failures,
+  section 9.10).
 - The LOS comparator's hysteresis makes the LA's operating point bistable,
-  and ngspice loses Newton there with some mismatch draws. The benches then
-  take the operating point from a 40 us transient from power-on, and the
-  figures of the draws that still fail are missing from the spread row.
+  and ngspice loses Newton there at ss_hot and ff_cold in the los bench and
+  with one of the 40 mismatch draws of la_offset, even from a 40 us
+  transient from power-on. Those runs give no figure.
 - The small-signal bandwidth of the LA alone is 9.5 GHz at ss_hot, below the
   11 GHz of its plan. The receiver's eye and jitter rows hold there.
 - LOS is low while EN is low, because its output stage runs from the LA's

@@ -439,7 +439,7 @@ The plan of the limiting amplifier (LA) was reviewed before design work by
 one reviewer who had only the specification and the plan, and the plan and
 the locked rows carry every fix. The table names each finding with the row
 or run that now covers it. Rows are those of signoff/limiter.toml, and the
-figures are from ``signoff run signoff/limiter.toml`` at commit «RUN», with
+figures are from ``signoff run signoff/limiter.toml`` at commit 2c7f63f (the clean-clone CI run), with
 the LA as schematic netlists and tia_pair extracted.
 
 .. list-table::
@@ -459,9 +459,9 @@ the LA as schematic netlists and tia_pair extracted.
      - The rectifiers are emitter-coupled followers directly on the tap,
        with no buffer, four instances a side, each with its own emitter
        resistor. The tap is now the second stage's output (L4). The largest
-       V_CE of any LA transistor is «VCE» at ff_cold, and the lowest tail
-       of los_detector sits at 0.70 V at ss_cold (block run on the
-       schematic).
+       V_CE of any LA transistor is 1.428 V at ff_cold, and the lowest tail
+       of los_detector sat at 0.70 V at ss_cold in a block run of the cell
+       on the schematic.
      - la_vce at ff_cold; los at every corner
    * - L2
      - An assert of 11 mVpp with 3 dB of hysteresis would deassert above
@@ -469,16 +469,19 @@ the LA as schematic netlists and tia_pair extracted.
        transimpedance, so LOS would stay asserted on live data.
      - a functional fault no row saw
      - The lock holds the assert to 6 to 12 mVpp and the hysteresis to 2 to
-       4 dB. The threshold is a replica of the transconductance pair on a
-       resistor string, and the hysteresis a switched tap of that string.
-       Assert «ASSERT» and hysteresis «HYST» over the four corners.
+       4 dB. The threshold is a resistor string fed from a replica of the
+       transconductance pair, and the hysteresis a switched tap of that
+       string. Not met yet: the string cannot reach the threshold at the
+       second stage's output, and the assert lies near 2.2 mVpp at tt,
+       while ss_hot and ff_cold lose their operating point (signoff/pending,
+       Design failures, sections 9.9 and 9.10).
      - los_assert, los_hysteresis at every corner
    * - L3
      - A 10 mA driver tail gave at most 500 mVpp against the 600 mVpp
        target.
      - erodes margin
-     - The driver's tail is 12 mA. The swing is «SWING» over the four
-       corners and the LA draws «SUPPLY» at tt.
+     - The driver's tail is 12 mA. The swing is 614 to 664 mVpp over the four
+       corners and the LA draws 30.4 mA at tt.
      - own rows la_swing and la_supply_current
    * - L4
      - The tap after the first stage carries the second stage's offset, 13
@@ -491,7 +494,8 @@ the LA as schematic netlists and tia_pair extracted.
        about 21 mV a side, where an emitter-coupled rectifier is
        square-law, so the rectifiers' own mismatch was 25 to 30 % of the
        level. The tap moved to the second stage's output (Design failures,
-       section 9.2). Spread «SPREAD» over 20 seeds at tt.
+       section 9.2). Not measured yet: with the present threshold the DC
+       trip lies at the end of los_dc's ramp (signoff/pending).
      - los_assert_spread
    * - L5
      - A start-up with 10 Gb/s data would need about 100 CPU-minutes a
@@ -500,6 +504,6 @@ the LA as schematic netlists and tia_pair extracted.
      - blocks la_startup and the CI budget
      - rx_startup and the start-up of la_vce feed a 50 uApp square wave of
        1 MHz with 100 ns edges, which both loops average as they average
-       data, and rx_eye judges the eye. Settling «SETTLE» over the four
+       data, and rx_eye judges the eye. Settling 23.8 to 35.8 us over the four
        corners.
      - la_startup at every corner

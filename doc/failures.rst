@@ -938,3 +938,13 @@ The first restore took the file from a commit made while the replica version
 was being drawn, and ch_loop and la_loop then lost their operating point at
 tt (signoff run at commit 1283ae9, stopped), so the string version was
 taken again from a copy made before that work began.
+
+9.11 CPU time of CI with the LA
+-------------------------------
+The clean-clone ``.ci/run`` at commit 2c7f63f took 316 CPU-minutes (48 min 20 s of wall time), above
+the 200 aimed at. The LA's benches simulate the whole receiver or the whole
+LA, with about four times the transistors of the channel, and a run's CPU
+time grew with the number of runs at a time (rx_eye at tt: 3.7 CPU-minutes
+with four runs, 6.5 with eight). The samples of la_offset and los_dc and the
+transient operating points that the LOS comparator's hysteresis forces cost
+most beside rx_eye, rx_startup and la_vce. Not mended yet.

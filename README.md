@@ -65,13 +65,30 @@ real-number model and the known limitations.
 The receiver's rows, channel and LA together, and the LA's own rows are
 judged by `signoff run signoff/limiter.toml`. The table gives the worst
 figure over its four corners (tt, ss_hot, ss_cold and ff_cold) from that run
-at commit 1283ae9, with tia_pair extracted and every other block, the LA's
-cells included, as schematic netlists. Rows marked open stand in
+in the clean-clone CI run at commit 2c7f63f, with tia_pair extracted and every
+other block, the LA's cells included, as schematic netlists. Rows marked open stand in
 signoff/pending with their reasons.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-«RXTABLE»
+| Receiver PRBS7 eye height at DOUTP/DOUTN, tt, 10 and 500 uApp | at least 300 mV | 601.8 mV | tt iamp=500u iavg=200u |
+| Receiver PRBS7 eye height, 10 uApp | at least 300 mV | 577.3 mV | ff_cold iamp=10u iavg=200u |
+| Receiver PRBS7 deterministic jitter, tt, 10 and 500 uApp | at most 12 ps | 6.202 ps | tt iamp=500u iavg=200u |
+| Receiver PRBS7 deterministic jitter, 10 uApp | at most 12 ps | 6.487 ps | ss_hot iamp=10u iavg=200u |
+| LOS assert, PRBS7 amplitude at the LA input | 6 to 12 mVpp | not measured (open) | |
+| LOS hysteresis | 2 to 4 dB | not measured (open) | |
+| LOS assert spread, sigma over mean of 20 seeds, DC method | at most 0.09 ratio | not measured (open) | |
+| Phase margin of a Cherry-Hooper stage loop | at least 45 deg | 75.66 deg | ss_cold |
+| Phase margin of the LA offset loop | at least 60 deg | 79.93 deg | ff_cold |
+| Settling from EN rising | at most 100 us | 35.75 us | ss_cold iamp=50u iavg=200u |
+| Largest LA npn13G2 V_CE at 2.625 V and -20 C | at most 1.5 V | 1.428 V | ff_cold iavg=1m |
+| LA gain, 2 x 50 ohm source into 100 ohm (own row) | at least 38 dB | 41.39 dB | ss_hot |
+| LA -3 dB bandwidth (own row) | at least 9.5 GHz | 9.513 GHz | ss_hot |
+| LA output swing (own row) | 500 to 800 mVpp | 614.4 mVpp | ff_cold |
+| LA supply current at tt (own row) | at most 32 mA | 30.38 mA | tt |
+| LA input offset, mean plus and minus 3 sigma of 40 seeds (own row) | -0.5 to 0.5 mV | not measured (open) | |
+| Low cutoff of the LA loop (own row) | at most 100 kHz | 71.7 kHz | ff_cold |
+| LOS assert, DC method against PRBS7 (own row) | -1 to 1 dB | not measured (open) | |
 
 ## 2. Use
 
@@ -98,7 +115,7 @@ prints that list.
 |---|---|---|---|
 | signoff/channel.toml | models | every row of the channel on ngspice benches, tia_pair extracted | SIGNOFF PASS |
 | signoff/tia_pair.toml | analog | DRC, LVS and extraction of the drawn pair, its loop margin | SIGNOFF PASS |
-| signoff/limiter.toml | models | every row of the LA and the receiver on ngspice benches, LA schematic, tia_pair extracted | «LIMITER» |
+| signoff/limiter.toml | models | every row of the LA and the receiver on ngspice benches, LA schematic, tia_pair extracted | SIGNOFF OPEN |
 
 Four planted faults are caught: the offset loop's clamp resistor ten times
 too short (row startup_final), the post-amplifier's peaking capacitor left out
@@ -109,17 +126,16 @@ clocked logic. EN is a static level that each bias instance buffers with
 sg13_hv inverters, and LOS is a comparator with an sg13_hv output stage, so
 the logic checks of the specification have nothing to judge.
 
-The last `.ci/run` on a clean clone (commit 9611a75, an empty HOME, nothing
-else running) took 17 min 41 s of wall time and 102 CPU-minutes (user and
+The last `.ci/run` on a clean clone (commit 2c7f63f, an empty HOME, nothing
+else running) took 48 min 20 s of wall time and 316 CPU-minutes (user and
 system time of `time bash .ci/run`) on an 8-core machine with eight runs at a
-time. That is within the 150 CPU-minutes aimed at for the channel and leaves
-room below the 200 at which a 2-core machine would still finish inside CI's
-limit. The runs of the model_records, vce, offset, eye and startup benches and
-of the planted start-up fault took about 19, 18, 12, 12, 11 and 13 minutes of
-that (the sum of their run times). Most of the saving against the 290
-CPU-minutes of commit e4d787e comes from simulating the extracted pair with
-its parallel MOS fingers merged (Design failures, section 6.7). These are
-benchmarks only, and no test is timed.
+time. That is above the 200 CPU-minutes at which a 2-core machine would still
+finish inside CI's limit, and signoff/pending carries it. The channel's part
+was about 100 CPU-minutes in the runs before the LA. The LA's benches run
+the whole receiver or the whole LA, about four times the transistors of the
+channel, and under eight runs at a time a run of rx_eye took about 6.5
+CPU-minutes against 3.7 with four. These are benchmarks only, and no test is
+timed.
 
 ## 4. Files and tools
 
