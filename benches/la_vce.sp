@@ -6,8 +6,10 @@
 .include benches/prbs7.inc
 
 * EN rises at 1 us in the start-up run, with a 50 uApp square wave above the
-* mean and 100 ns edges as in rx_startup, and the burst gate stays closed
-ven     enx  0    pwl(0 0 1u 0 1.0001u {vdd})
+* mean and 100 ns edges as in rx_startup, and the burst gate stays closed.
+* At 21 us EN falls through its 1 kohm with a 10 ns edge and rises again
+* 3 us later, so the run holds a restart from a power-down.
+ven     enx  0    pwl(0 0 1u 0 1.0001u {vdd} 21u {vdd} 21.01u 0 24u 0 24.01u {vdd})
 xpat    pat  prbs7_pattern
 vgate   burst 0   pwl(0 0 1 0)
 vsquare square 0  pulse(0 1 1.5u 100n 100n 400n 1u)
@@ -28,8 +30,9 @@ op
 write la_vce_off.raw
 
 * start-up with the square wave, through 20 us of the loops slewing with the
-* output limited, the state that they hold longest
-tran 10n 21u 0 10n
+* output limited, the state that they hold longest, then the restart's bias
+* ramp
+tran 10n 30u 0 10n
 write la_vce_run.raw
 
 * The full-extinction burst (0 to 2 iavg) starts from the operating point with
@@ -37,7 +40,8 @@ write la_vce_run.raw
 * with the pattern's 25 ps edge. The LA limits from the first bit, so 100 bits
 * hold every state that its transistors reach.
 let supply = v(vcc)[0]
-alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
+set supply_v = "$&supply"
+alter @ven[pwl] = [ 0 $supply_v 1 $supply_v ]
 alter @vsqgate[pwl] = [ 0 0 1 0 ]
 alter @vgate[pwl] = [ 0 0 25e-12 1 ]
 op
@@ -51,5 +55,20 @@ else
   tran 100p 10.3n 0 100p
 end
 write la_vce_burst.raw
+
+* ---------------------------------------------------------------- power-down
+* From the same settled point EN falls through its 1 kohm with a 10 ns edge
+* and with a 1 us edge, the slowest that a host drives. With trtol of 3 the
+* channel's follower stopped the run as vccs fell, so these runs take the
+* default of 7.
+alter @vgate[pwl] = [ 0 0 1 0 ]
+option trtol=7
+alter @ven[pwl] = [ 0 $supply_v 10n $supply_v 20n 0 ]
+tran 1n 1u 0 10n
+write la_vce_down_fast.raw
+
+alter @ven[pwl] = [ 0 $supply_v 10n $supply_v 1.01u 0 ]
+tran 1n 1.5u 0 10n
+write la_vce_down_slow.raw
 .endc
 .end

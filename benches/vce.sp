@@ -5,8 +5,11 @@
 .include benches/harness.inc
 .include benches/prbs7.inc
 
-* EN rises at 1 us in the start-up run, and the burst gate stays closed there
-ven     enx  0    pwl(0 0 1u 0 1.0001u {vdd})
+* The start-up run holds a power-down from the settled channel and a restart.
+* EN rises at 1 us, falls through its 1 kohm with a 10 ns edge at 70 us,
+* after the slowest start-up has settled, and rises again 25 us later, once
+* the offset loop's start-up hold has re-armed. The burst gate stays closed.
+ven     enx  0    pwl(0 0 1u 0 1.0001u {vdd} 70u {vdd} 70.01u 0 95u 0 95.01u {vdd})
 xpat    pat  prbs7_pattern
 vgate   burst 0   pwl(0 0 1 0)
 bpd     vcc  pda  i={iavg}*(1+2*v(pat)*v(burst))
@@ -22,8 +25,8 @@ listing expand > listing.txt
 op
 write vce_off.raw
 
-* start-up, then 109 us of settled operation with EN high
-tran 20n 110u 0 20n
+* start-up, settled operation, power-down and the restart's bias ramp
+tran 20n 100u 0 20n
 write vce_run.raw
 
 * The full-extinction burst (0 to 2 iavg) starts from the operating point with
@@ -32,7 +35,8 @@ write vce_run.raw
 * bench: with 2 ps and 2.5 ps, the run stopped at a corner of the pattern at
 * some corners, on a step of a few 1e-24 s (Design failures, section 3.5).
 let supply = v(vcc)[0]
-alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
+set supply_v = "$&supply"
+alter @ven[pwl] = [ 0 $supply_v 1 $supply_v ]
 
 * burst start, input-referred through the 100 MHz transimpedance
 op
@@ -54,5 +58,12 @@ else
   tran 100p 26.4n 0 100p
 end
 write vce_burst.raw
+
+* From the same settled point EN falls with a 1 us edge, the slowest that a
+* host drives.
+alter @vgate[pwl] = [ 0 0 1 0 ]
+alter @ven[pwl] = [ 0 $supply_v 10n $supply_v 1.01u 0 ]
+tran 1n 1.5u 0 10n
+write vce_down.raw
 .endc
 .end

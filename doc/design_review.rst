@@ -507,3 +507,25 @@ the LA as schematic netlists and tia_pair extracted.
        data, and rx_eye judges the eye. Settling 23.8 to 35.8 us over the four
        corners.
      - la_startup at every corner
+
+7. Faults found after sign-off
+==============================
+
+The fault below was found in a power-down run after the LA had landed, and
+is covered as the table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - EN falling at ff_cold released vbn before vccs drained: V_CE 1.94 V
+       in the channel, 2.62 V in the LA.
+     - blocks vce, la_vce
+     - M9B lets M9 take IREF only once vccs has drained.
+     - rows vce and la_vce, power-down runs

@@ -576,6 +576,47 @@ gives 7.05 GHz at ss_hot and 0.92 dB of peaking at ss_cold (ac bench at the
 five corners), with the TIA loop margin at 55.5 degrees at worst (tia_loop
 bench). The margin on the bandwidth row is now under 1 %.
 
+5.10 Power-down order
+---------------------
+When EN fell, M9 pulled iref to vee within about 2 ns, while M8 needed 5 to
+10 ns to discharge vccs. vbn then fell with the collectors still pulled up
+from vccs, and V_CE reached 1.94 V in the channel (Q8 of the bias, 1 us
+edge) and 2.62 V in the LA's Cherry-Hooper tails in the receiver (ff_cold,
+200 uA, tia_pair extracted; vce and la_vce benches with the power-down
+added). The benches had taken power-down only as the EN-low operating point,
+so no row saw it. M9B, in series with M9, now passes the pull only once an
+inverter on vccs has seen it drain below 0.7 to 0.8 V, so the references
+outlast the supply in both bias instances. Both benches now hold EN falling
+from the settled point with 10 ns and 1 us edges and a restart.
+
+Three bench forms were tried before the runs held at every point of the
+rows. Runs with a restart 3 us after the fall stopped on the HBT
+self-heating model 0.8 us after EN rose, at ff_cold with 0 and 200 uA and
+at 85 C, in the state that section 5.11 describes. A smaller step, a slower
+edge, gmin of 1e-10 and the trapezoidal method did not carry them, and
+trtol of 3 carried some points but not ff_cold at 200 uA. A weaker header
+driver M5 (4u in place of 40u) spread the collapse of vccs over 30 ns and
+carried the receiver through the 10 ns edge, but the burst's operating
+point at ff_cold and 1 mA then failed in both benches, so M5 is unchanged.
+The channel's 10 ns power-down now runs inside its start-up run at 70 us,
+with the restart 25 us later, once the hold has re-armed, and its 1 us edge
+from the EN-high operating point. The LA's power-down runs start from the
+EN-high operating point and take ngspice's default trtol of 7, with which
+the receiver passed the 10 ns edge where trtol of 3 stopped at 21 ns. Its
+start-up run keeps a restart after 3 us of EN low, which held at the three
+points of la_vce.
+
+5.11 Restart after a short standby
+----------------------------------
+The offset loop's start-up hold is timed by RD and CD from EN, and CD
+discharges through RD with the same time constant of about 6 us. After EN
+had been low for 3 us, dly still stood at 1.6 V at ff_cold and 2.0 V at
+ss_cold, so hold did not rise at the restart and the integrator slewed from
+where the power-down had left it. In a 137 us variant of the vce bench (ff_cold,
+1 mA, not kept) the output still stood 193 mV off 0 V 61 us after EN rose
+again, where the start-up from standby settles in 34 us. Not mended yet
+(signoff/pending).
+
 6. Benches and extractors
 =========================
 

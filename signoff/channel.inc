@@ -58,7 +58,7 @@ deck = "benches/startup.sp"
 [[bench]]
 name = "vce"
 deck = "benches/vce.sp"
-post = "python3 -m easylight.vce $SIGNOFF_DIR/listing.txt $SIGNOFF_DIR/vce_off.raw $SIGNOFF_DIR/vce_run.raw $SIGNOFF_DIR/vce_burst.raw"
+post = "python3 -m easylight.vce $SIGNOFF_DIR/listing.txt $SIGNOFF_DIR/vce_off.raw $SIGNOFF_DIR/vce_run.raw $SIGNOFF_DIR/vce_burst.raw $SIGNOFF_DIR/vce_down.raw"
 
 [[bench]]
 name = "vce_noiref"
