@@ -527,5 +527,5 @@ is covered as the table shows.
      - EN falling at ff_cold released vbn before vccs drained: V_CE 1.94 V
        in the channel, 2.62 V in the LA.
      - blocks vce, la_vce
-     - M9B lets M9 take IREF only once vccs has drained.
+     - M9's gate is the NOR of EN and vccs.
      - rows vce and la_vce, power-down runs

@@ -584,10 +584,14 @@ from vccs, and V_CE reached 1.94 V in the channel (Q8 of the bias, 1 us
 edge) and 2.62 V in the LA's Cherry-Hooper tails in the receiver (ff_cold,
 200 uA, tia_pair extracted; vce and la_vce benches with the power-down
 added). The benches had taken power-down only as the EN-low operating point,
-so no row saw it. M9B, in series with M9, now passes the pull only once an
-inverter on vccs has seen it drain below 0.7 to 0.8 V, so the references
-outlast the supply in both bias instances. Both benches now hold EN falling
-from the settled point with 10 ns and 1 us edges and a restart.
+so no row saw it. M9's gate is now the NOR of vccs and the EN buffer, so
+M9 takes IREF only once EN is low and vccs has drained below 0.7 to 0.8 V,
+and the references outlast the supply in both bias instances. A first form
+put a switch M9B in series with M9, gated by an inverter on vccs. The node
+between the two then floated to -0.19 V at start-up, and rx_startup stopped
+on the self-heating model at ff_cold 0.44 us after EN rose (clean-clone CI
+run at commit 9e6a384), so the NOR replaced it. Both benches now hold EN
+falling from the settled point with 10 ns and 1 us edges and a restart.
 
 Three bench forms were tried before the runs held at every point of the
 rows. Runs with a restart 3 us after the fall stopped on the HBT

@@ -39,19 +39,20 @@ T {discharges vccs when
 EN is low, because the
 open header leaves
 it floating} 1340 150 0 0 0.2 0.2 {}
-T {takes IREF when EN is low,
+T {takes IREF in standby,
 so vbn falls. Off ahead of
 the header at start-up, so
 the references lead vccs} 1760 100 0 0 0.2 0.2 {}
-T {M9B passes M9's pull only once
-vccs has drained below 0.7 to
-0.8 V. The references then outlast
-the supply that they bias, so no
-collector stays up at power-down
-after its base drive has gone} 1760 460 0 0 0.2 0.2 {}
-T {vccs sense: strong
-nmos, weak pmos, so it
-trips low on the rail} 1280 460 0 0 0.2 0.2 {}
+T {M9 takes IREF only once EN is
+low and vccs has drained below
+0.7 to 0.8 V. The references then
+outlast the supply that they bias,
+so no collector stays up at
+power-down after its base drive
+has gone} 1760 460 0 0 0.2 0.2 {}
+T {NOR of vccs and en_buf:
+strong nmos, weak pmos,
+so it trips low on vccs} 1280 460 0 0 0.2 0.2 {}
 T {The header opens only while IREF flows. With IREF
 open every collector would rise to the full supply,
 so MDT stays off, MDL holds the header gate high
@@ -323,15 +324,12 @@ N 1100 300 1100 330 {lab=vee}
 N 1240 300 1240 360 {lab=en_n}
 N 1240 300 1260 300 {lab=en_n}
 N 1300 300 1300 330 {lab=vee}
-N 1660 300 1660 360 {lab=en_n}
-N 1660 300 1680 300 {lab=en_n}
 N 200 330 200 400 {lab=vee}
 N 420 330 420 400 {lab=vee}
 N 660 330 660 400 {lab=vee}
 N 1100 330 1100 400 {lab=vee}
 N 1300 330 1300 400 {lab=vee}
 N 300 360 1240 360 {lab=en_n}
-N 1240 360 1660 360 {lab=en_n}
 N 0 400 200 400 {lab=vee}
 N 200 400 420 400 {lab=vee}
 N 420 400 660 400 {lab=vee}
@@ -347,16 +345,17 @@ N 3320 400 3920 400 {lab=vee}
 N 3920 400 4320 400 {lab=vee}
 N 4320 400 5020 400 {lab=vee}
 N 5020 400 5620 400 {lab=vee}
-N 1520 570 1520 590 {lab=vccs_drained}
-N 1520 590 1520 610 {lab=vccs_drained}
-N 1520 590 1600 590 {lab=vccs_drained}
-N 1600 590 1680 590 {lab=vccs_drained}
+N 1520 570 1520 590 {lab=ref_release}
+N 1520 590 1520 610 {lab=ref_release}
+N 1520 590 1600 590 {lab=ref_release}
+N 1600 590 1700 590 {lab=ref_release}
+N 1700 590 1700 610 {lab=ref_release}
+N 1700 640 1700 670 {lab=vee}
+N 1520 450 1520 480 {lab=vcc}
 N 1460 540 1480 540 {lab=vccs}
 N 1460 540 1460 590 {lab=vccs}
 N 1460 590 1460 640 {lab=vccs}
 N 1460 640 1480 640 {lab=vccs}
-N 1720 590 1720 620 {lab=vee}
-N 1520 510 1520 540 {lab=vcc}
 N 1520 640 1520 670 {lab=vee}
 C {ipin.sym} 2000 -320 0 0 {name=p1 lab=iref}
 C {ipin.sym} 0 -100 0 0 {name=p2 lab=en}
@@ -383,17 +382,22 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -500 0 0 {name=M7 l=0.4u w=100u ng=10 m=50 m
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 300 0 0 {name=M8B l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 300 0 0 {name=M8 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 300 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 590 0 0 {name=M9B l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 540 0 0 {name=MS1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 480 0 0 {name=MS3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 540 0 0 {name=MS1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 640 0 0 {name=MS2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 330 0 1 {name=l50 lab=iref_pull}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 640 0 0 {name=MS4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 330 0 1 {name=l50 lab=vee}
 C {lab_pin.sym} 1720 300 0 1 {name=l51 lab=vee}
-C {lab_pin.sym} 1720 560 0 1 {name=l52 lab=iref_pull}
-C {lab_pin.sym} 1720 620 0 1 {name=l54 lab=vee}
-C {lab_pin.sym} 1520 510 0 1 {name=l55 lab=vcc}
+C {lab_pin.sym} 1680 300 0 0 {name=l52 lab=ref_release}
+C {lab_pin.sym} 1520 540 0 1 {name=l55 lab=vcc}
+C {lab_pin.sym} 1520 450 0 1 {name=l53 lab=vcc}
+C {lab_pin.sym} 1520 510 0 1 {name=l61 lab=nor_mid}
+C {lab_pin.sym} 1480 480 0 0 {name=l54 lab=en_buf}
+C {lab_pin.sym} 1660 640 0 0 {name=l56 lab=en_buf}
+C {lab_pin.sym} 1700 670 0 1 {name=l57 lab=vee}
 C {lab_pin.sym} 1520 670 0 1 {name=l58 lab=vee}
 C {lab_pin.sym} 1460 590 0 0 {name=l59 lab=vccs}
-C {lab_wire.sym} 1600 590 0 0 {name=l60 sig_type=std_logic lab=vccs_drained}
+C {lab_wire.sym} 1600 590 0 0 {name=l60 sig_type=std_logic lab=ref_release}
 C {sg13g2_pr/npn13G2.sym} 2280 -250 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/cap_cmim.sym} 2120 -290 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 2520 0 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
