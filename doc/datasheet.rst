@@ -91,17 +91,17 @@ The npn13G2 of the kit is held to at most 1.5 V from collector to emitter.
 The vce bench takes the largest V_CE of every npn13G2 of the channel over
 the EN-low operating point, the start-up, settled operation, EN falling
 through 1 kohm with 10 ns and 1 us edges and rising again, and a 2 mApp
-burst at 1 mA. It is 1.354 V at ff_cold (2.625 V, -20 C) in the burst at
-1 mA, 1.445 V at the slow corner at 2.625 V and -20 C, and 1.420 V at the
-fast corner at 2.625 V and 85 C. The la_vce bench takes the same cases for
-the LA in the receiver, with a restart after 3 us of EN low, and gives
-1.428 V at ff_cold. EN falling takes no device above its level in
+burst at 1 mA. It is 1.354 V at ff_cold (2.625 V, -20 C) and 1 mA, in the
+start-up run, 1.445 V at the slow corner at 2.625 V and -20 C, and 1.420 V
+at the fast corner at 2.625 V and 85 C. The la_vce bench takes the same
+cases for the LA in the receiver, with a restart after 3 us of EN low, and
+gives 1.428 V at ff_cold. EN falling takes no device above its level in
 operation, because each bias instance releases its references only once
 its switched supply has drained below 0.7 to 0.8 V. The burst starts from
 the settled channel, at most 0.43 uA off 0 V referred to the input (own
 row vce_burst_start). These figures are from the signoff runs of
 signoff/channel.toml and signoff/limiter.toml in the clean-clone CI run at
-commit @COMMIT@, with tia_pair extracted and the other blocks as schematics.
+commit c8827e0, with tia_pair extracted and the other blocks as schematics.
 With IREF open and EN high during power-up it stays at 0.114 V, because the
 supply header stays off while no reference current flows. The mean
 photocurrent must stay at or below 1.3 mA, the least sink range found over
@@ -519,10 +519,10 @@ been run with the wire.
 -----------------------
 
 EN high turns the channel on, and the output is within 10 uA (input-referred)
-of its final value 59.7 us after EN rises at worst (ss_hot, 1 mA). The
+of its final value 59.8 us after EN rises at worst (ss_hot, 1 mA). The
 offset loop's integrator is held at its dark point while the bias settles, so
 the channel starts with light on its input. With EN low every block loses its
-supply and the channel draws 7 to 27 nA. A host should hold EN low for at
+supply and the channel draws 9 to 30 nA. A host should hold EN low for at
 least 25 us before it raises EN again, because the offset loop's start-up
 hold re-arms only as its timing capacitor discharges (section 10).
 
@@ -651,12 +651,12 @@ The following are known and are not covered by a row.
 - After EN has been low for only a few microseconds, the offset loop's
   start-up hold does not re-arm, because its timing capacitor discharges
   with a time constant of about 6 us. The integrator then restarts from
-  where the power-down left it. At ff_cold and 1 mA the output stood
-  193 mV off 0 V 61 us after EN rose again after 3 us low, where the
-  start-up from standby settles in 34 us (scratch variant of the vce bench,
-  not kept). No row judges the settling of such a restart. Its V_CE stayed
-  within the limit in la_vce and in the scratch runs that finished, while
-  ngspice stopped at ff_cold and 200 uA.
+  where the power-down left it. At ff_cold and 1 mA, after 3 us low, the
+  output still stood 193 mV off 0 V 64 us after EN rose again, where the
+  start-up from standby settles in 34 us (scratch variant of the vce bench
+  at commit c8827e0, not kept). No row judges the settling of such a
+  restart. Its V_CE stays within the limit in la_vce, and was 1.355 V in
+  that scratch run.
 
 11. Layout
 ==========

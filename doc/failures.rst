@@ -616,10 +616,10 @@ The offset loop's start-up hold is timed by RD and CD from EN, and CD
 discharges through RD with the same time constant of about 6 us. After EN
 had been low for 3 us, dly still stood at 1.6 V at ff_cold and 2.0 V at
 ss_cold, so hold did not rise at the restart and the integrator slewed from
-where the power-down had left it. In a 137 us variant of the vce bench (ff_cold,
-1 mA, not kept) the output still stood 193 mV off 0 V 61 us after EN rose
-again, where the start-up from standby settles in 34 us. Not mended yet
-(signoff/pending).
+where the power-down had left it. In a 137 us variant of the vce bench
+(ff_cold, 1 mA, commit c8827e0, not kept) the output still stood 193 mV off
+0 V when the run ended, 64 us after EN rose again, where the start-up from
+standby settles in 34 us. Not mended yet (signoff/pending).
 
 6. Benches and extractors
 =========================
@@ -992,4 +992,9 @@ LA, with about four times the transistors of the channel, and a run's CPU
 time grew with the number of runs at a time (rx_eye at tt: 3.7 CPU-minutes
 with four runs, 6.5 with eight). The samples of la_offset and los_dc and the
 transient operating points that the LOS comparator's hysteresis forces cost
-most beside rx_eye, rx_startup and la_vce. Not mended yet.
+most beside rx_eye, rx_startup and la_vce. The clean-clone run at commit
+c8827e0, with nothing else running on an 8-core machine, took 159
+CPU-minutes (24 min 28 s of wall time), within the 200. Its benches differ
+from those of 2c7f63f only in the power-down runs of vce and la_vce, which
+add CPU time, so the difference lies with the machine or its load, which
+was not measured.

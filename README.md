@@ -41,11 +41,11 @@ is schematic throughout.
 
 The table gives the worst figure over the five corners of the sign-off (tt,
 ss_hot, ss_cold, ff_cold and hbt_slow_hot) from `signoff run
-signoff/channel.toml` at commit 877b8ae, with tia_pair as its extracted
-layout (parallel MOS fingers merged) and the other blocks as schematic
-netlists. The datasheet,
-doc/datasheet.rst, gives every row, the pins, conditions, curves, the
-real-number model and the known limitations.
+signoff/channel.toml` in the clean-clone CI run at commit c8827e0, with
+tia_pair as its extracted layout (parallel MOS fingers merged) and the other
+blocks as schematic netlists. The datasheet, doc/datasheet.rst, gives every
+row, the pins, conditions, curves, the real-number model and the known
+limitations.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -58,14 +58,14 @@ real-number model and the known limitations.
 | PRBS7 eye height at 50 uApp | at least 30 mV | 69.4 mV | hbt_slow_hot, 200 uA |
 | PRBS7 deterministic jitter | at most 15 ps | 4.77 ps | ss_hot, 200 uA |
 | VCC ripple referred to the input, 1 MHz to 5 GHz (own row) | at most 100 uA/V | 67.7 uA/V | hbt_slow_hot |
-| Largest npn13G2 V_CE at 2.625 V and -20 C | at most 1.5 V | 1.354 V | ff_cold, 1 mA |
+| Largest npn13G2 V_CE at 2.625 V and -20 C, power-down included | at most 1.5 V | 1.354 V | ff_cold, 1 mA |
 | Power at tt | at most 95 mW | 57.8 mW | tt, 200 uA |
 | Model bandwidth against the transistors | at most 10 % | 0.23 % | hbt_slow_hot |
 
 The receiver's rows, channel and LA together, and the LA's own rows are
 judged by `signoff run signoff/limiter.toml`. The table gives the worst
 figure over its four corners (tt, ss_hot, ss_cold and ff_cold) from that run
-in the clean-clone CI run at commit 2c7f63f, with tia_pair extracted and every
+in the clean-clone CI run at commit c8827e0, with tia_pair extracted and every
 other block, the LA's cells included, as schematic netlists. Rows marked open stand in
 signoff/pending with their reasons.
 
@@ -81,7 +81,7 @@ signoff/pending with their reasons.
 | Phase margin of a Cherry-Hooper stage loop | at least 45 deg | 75.66 deg | ss_cold |
 | Phase margin of the LA offset loop | at least 60 deg | 79.93 deg | ff_cold |
 | Settling from EN rising | at most 100 us | 35.75 us | ss_cold iamp=50u iavg=200u |
-| Largest LA npn13G2 V_CE at 2.625 V and -20 C | at most 1.5 V | 1.428 V | ff_cold iavg=1m |
+| Largest LA npn13G2 V_CE at 2.625 V and -20 C, power-down included | at most 1.5 V | 1.428 V | ff_cold iavg=1m |
 | LA gain, 2 x 50 ohm source into 100 ohm (own row) | at least 38 dB | 41.39 dB | ss_hot |
 | LA -3 dB bandwidth (own row) | at least 9.5 GHz | 9.513 GHz | ss_hot |
 | LA output swing (own row) | 500 to 800 mVpp | 614.4 mVpp | ff_cold |
@@ -126,16 +126,16 @@ clocked logic. EN is a static level that each bias instance buffers with
 sg13_hv inverters, and LOS is a comparator with an sg13_hv output stage, so
 the logic checks of the specification have nothing to judge.
 
-The last `.ci/run` on a clean clone (commit 2c7f63f, an empty HOME, nothing
-else running) took 48 min 20 s of wall time and 316 CPU-minutes (user and
+The last `.ci/run` on a clean clone (commit c8827e0, an empty HOME, nothing
+else running) took 24 min 28 s of wall time and 159 CPU-minutes (user and
 system time of `time bash .ci/run`) on an 8-core machine with eight runs at a
-time. That is above the 200 CPU-minutes at which a 2-core machine would still
-finish inside CI's limit, and signoff/pending carries it. The channel's part
-was about 100 CPU-minutes in the runs before the LA. The LA's benches run
-the whole receiver or the whole LA, about four times the transistors of the
-channel, and under eight runs at a time a run of rx_eye took about 6.5
-CPU-minutes against 3.7 with four. These are benchmarks only, and no test is
-timed.
+time, within the 200 CPU-minutes at which a 2-core machine would still finish
+inside CI's limit. The same measure has varied by more than the design
+changes explain: the run at commit 2c7f63f took 316 CPU-minutes in an
+earlier session, and one commit of the channel took 134 and 290 on two
+machines of the same kind. The LA's benches run the whole receiver
+or the whole LA, about four times the transistors of the channel. These are
+benchmarks only, and no test is timed.
 
 ## 4. Files and tools
 
