@@ -522,9 +522,11 @@ EN high turns the channel on, and the output is within 10 uA (input-referred)
 of its final value 59.8 us after EN rises at worst (ss_hot, 1 mA). The
 offset loop's integrator is held at its dark point while the bias settles, so
 the channel starts with light on its input. With EN low every block loses its
-supply and the channel draws 9 to 30 nA. A host should hold EN low for at
-least 25 us before it raises EN again, because the offset loop's start-up
-hold re-arms only as its timing capacitor discharges (section 10).
+supply and the channel draws 9 to 30 nA. These figures are from the
+signoff run of signoff/channel.toml in the clean-clone CI run at commit
+c8827e0, tia_pair extracted. A host should hold EN low for at least 25 us
+before it raises EN again, because the offset loop's start-up hold re-arms
+only as its timing capacitor discharges (section 10).
 
 EN must rise after VCC is within its operating range. The start-up through EN
 was run at every locked corner and at the seven crossings (Crossed corners,
@@ -654,7 +656,7 @@ The following are known and are not covered by a row.
   where the power-down left it. At ff_cold and 1 mA, after 3 us low, the
   output still stood 193 mV off 0 V 64 us after EN rose again, where the
   start-up from standby settles in 34 us (scratch variant of the vce bench
-  at commit c8827e0, not kept). No row judges the settling of such a
+  at commit c8827e0, tia_pair extracted, not kept). No row judges the settling of such a
   restart. Its V_CE stays within the limit in la_vce, and was 1.355 V in
   that scratch run.
 

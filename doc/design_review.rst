@@ -511,8 +511,10 @@ the LA as schematic netlists and tia_pair extracted.
 7. Faults found after sign-off
 ==============================
 
-The fault below was found in a power-down run after the LA had landed, and
-is covered as the table shows.
+The fault below was found in a power-down run after the LA had landed. Its
+figures are from the vce and la_vce benches with the power-down added, run
+on the circuit of commit 7bf14e4 at ff_cold and 200 uA (tia_pair extracted,
+the other blocks schematic).
 
 .. list-table::
    :header-rows: 1

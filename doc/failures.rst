@@ -578,20 +578,22 @@ bench). The margin on the bandwidth row is now under 1 %.
 
 5.10 Power-down order
 ---------------------
-When EN fell, M9 pulled iref to vee within about 2 ns, while M8 needed 5 to
-10 ns to discharge vccs. vbn then fell with the collectors still pulled up
-from vccs, and V_CE reached 1.94 V in the channel (Q8 of the bias, 1 us
-edge) and 2.62 V in the LA's Cherry-Hooper tails in the receiver (ff_cold,
+When EN fell, M9 pulled iref to vee at once, while vccs still had to be
+discharged by M8. vbn then fell with the collectors still pulled up from
+vccs, and V_CE reached 1.94 V in the channel (Q8 of the bias, 1 us edge)
+and 2.62 V in the LA's Cherry-Hooper tails in the receiver (ff_cold,
 200 uA, tia_pair extracted; vce and la_vce benches with the power-down
-added). The benches had taken power-down only as the EN-low operating point,
-so no row saw it. M9's gate is now the NOR of vccs and the EN buffer, so
-M9 takes IREF only once EN is low and vccs has drained below 0.7 to 0.8 V,
-and the references outlast the supply in both bias instances. A first form
-put a switch M9B in series with M9, gated by an inverter on vccs. The node
-between the two then floated to -0.19 V at start-up, and rx_startup stopped
-on the self-heating model at ff_cold 0.44 us after EN rose (clean-clone CI
-run at commit 9e6a384), so the NOR replaced it. Both benches now hold EN
-falling from the settled point with 10 ns and 1 us edges and a restart.
+added, circuit of commit 7bf14e4). The benches had taken power-down only as
+the EN-low operating point, so no row saw it. M9's gate is now the NOR of
+vccs and the EN buffer, so M9 takes IREF only once EN is low and vccs has
+drained below 0.71 to 0.81 V (DC sweep of the NOR alone at five corners,
+scratch deck), and the references outlast the supply in both bias
+instances. A first form put a switch M9B in series with M9, gated by an
+inverter on vccs. The node between the two then floated to -0.19 V at
+start-up, and rx_startup stopped on the self-heating model at ff_cold
+0.44 us after EN rose (clean-clone CI run at commit 9e6a384), so the NOR
+replaced it. Both benches now hold EN falling from the settled point with
+10 ns and 1 us edges and a restart.
 
 Three bench forms were tried before the runs held at every point of the
 rows. Runs with a restart 3 us after the fall stopped on the HBT
@@ -614,12 +616,13 @@ points of la_vce.
 ----------------------------------
 The offset loop's start-up hold is timed by RD and CD from EN, and CD
 discharges through RD with the same time constant of about 6 us. After EN
-had been low for 3 us, dly still stood at 1.6 V at ff_cold and 2.0 V at
-ss_cold, so hold did not rise at the restart and the integrator slewed from
-where the power-down had left it. In a 137 us variant of the vce bench
-(ff_cold, 1 mA, commit c8827e0, not kept) the output still stood 193 mV off
-0 V when the run ended, 64 us after EN rose again, where the start-up from
-standby settles in 34 us. Not mended yet (signoff/pending).
+had been low for 3 us, dly still stood at 1.6 V at ff_cold (run below) and
+2.0 V at ss_cold (the same variant on the first form of section 5.10), so
+hold did not rise at the restart and the integrator slewed from where the
+power-down had left it. In a 137 us variant of the vce bench (ff_cold,
+1 mA, commit c8827e0, tia_pair extracted, not kept) the output still stood
+193 mV off 0 V when the run ended, 64 us after EN rose again, where the
+start-up from standby settles in 34 us. Not mended yet (signoff/pending).
 
 6. Benches and extractors
 =========================
