@@ -1,13 +1,16 @@
 * ============================================================================
 * ac.sp - transimpedance, bandwidth and low cutoff of the channel
 * ============================================================================
-.include netlist/channel.sp
-.include benches/harness.inc
+* The channel drives its next stage, the LA, joined as in the receiver: the
+* LA's termination and first stage behind 30 fF of wiring a side. The figures
+* are read at the channel's outputs inside the receiver.
+.include netlist/receiver.sp
+.include benches/rx_harness.inc
 
 ipd     vcc  pda  dc {iavg} ac 1
 ilock   vcc  pda  dc 0 sin(0 10u 3meg)    $ lock-in tone of the transient, off in the ac run
 ven     enx  0    {vdd}
-xdut    in outp outn iref en vcc 0 channel
+xdut    in doutp doutn los iref iref_la en vcc 0 receiver
 
 .control
 set num_threads=1
@@ -19,7 +22,7 @@ set num_threads=1
 * near 500 kHz at 200 uA. Six periods are read after 2 us, when the loop's
 * start-up tail has decayed.
 tran 10n 4u 0 10n
-let vd         = v(outp)-v(outn)
+let vd         = v(xdut.outp)-v(xdut.outn)
 let in_phase   = vd*sin(2*pi*3e6*time)
 let quadrature = vd*cos(2*pi*3e6*time)
 meas tran lock_sin integ in_phase from=2u to=4u
@@ -29,7 +32,7 @@ let zt_lock = sqrt(lock_sin^2+lock_cos^2)/(1u*10u)
 ac dec 40 1e3 50e9
 
 * transfer to the differential output
-let zt   = abs(v(outp)-v(outn))
+let zt   = abs(v(xdut.outp)-v(xdut.outn))
 let ztdb = db(zt)
 meas ac zt_mid find ztdb at=100e6
 let limit_mid = zt_mid - 3

@@ -3,8 +3,10 @@
 # ============================================================================
 # Included by signoff/channel.toml and by scripts/crossed.toml.
 
+# The ac bench loads the channel with the LA, so the LA's cells are listed too.
 [library]
-cells     = ["tia_pair", "postamp", "driver", "offset_loop", "bias"]
+cells     = ["tia_pair", "postamp", "driver", "offset_loop", "bias",
+             "la_input", "ch_stage", "la_offset_loop", "los_detector", "la_driver"]
 schematic = "build/netlist/{cell}.spice"
 
 # The drawn pair runs in every bench as its extracted netlist, with its
