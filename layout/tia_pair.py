@@ -221,7 +221,7 @@ def draw_tia(cell):
     qf   = npn(cell, 10, -44.75, ROW[2])
     q2c  = npn(cell, 10, -30.00, ROW[3])
 
-    rf   = resistor(cell, "rppd", 1, 2.84, -6.0, 2.6)
+    rf   = resistor(cell, "rppd", 1, 2.6, -6.0, 2.6)
     rc   = resistor(cell, "rppd", 1, 1.92, -9.0, 15.4)
     rk1  = resistor(cell, "rppd", 0.5, 3.64, -48.0, 4.2)
     rk2  = resistor(cell, "rppd", 0.5, 12.73, -50.0, 1.2)

@@ -54,9 +54,9 @@ T {Q2 Nx 3, separate
 instance for matching} 1820 -270 0 0 0.2 0.2 {}
 T {RD 69 ohm between the
 emitters: gain and linearity} 1320 -190 0 0 0.2 0.2 {}
-T {CD 0.17 pF, 10.6 um square: peaking zero that holds
-the ss_hot bandwidth against the low-frequency level,
-larger gives over 1 dB of peaking at ss_cold} 1320 -60 0 0 0.2 0.2 {}
+T {CD 0.14 pF, 9.6 um square: peaking zero, sized
+with RF for the ss_hot bandwidth into the LA and
+the peaking at ss_cold} 1320 -60 0 0 0.2 0.2 {}
 T {C5 and C8: estimated
 routing of ea and eb} 1860 -150 0 0 0.2 0.2 {}
 T {----------------------------------------
@@ -215,7 +215,7 @@ C {sg13g2_pr/cap_cpara.sym} 1840 -320 0 0 {name=C11 model=cparasitic C=2f spicep
 C {sg13g2_pr/cap_cpara.sym} 820 -250 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 900 -170 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1400 -140 3 0 {name=RD w=10e-6 l=2.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1400 -80 3 0 {name=CD model=cap_cmim w=10.6e-6 l=10.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -80 3 0 {name=CD model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1010 -110 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1780 -110 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1080 80 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=10}

@@ -20,7 +20,7 @@ C {ipin.sym} -760 400 0 0 {name=p10 lab=vee}
 T {--------------------------------------------------------
 Input stage and clamp
 --------------------------------------------------------} -740 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -520 60 0 0 {name=RF w=1e-6 l=2.84e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -520 60 0 0 {name=RF w=1e-6 l=2.6e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -380 60 0 0 {name=CF model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} -100 200 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=5}
 C {sg13g2_pr/npn13G2.sym} 100 200 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=5}
@@ -60,8 +60,8 @@ N 260 200 260 230 {lab=kb}
 N 260 200 400 200 {lab=kb}
 C {lab_wire.sym} 0 80 0 0 {name=l4 lab=k}
 C {lab_wire.sym} 340 200 0 0 {name=l5 lab=kb}
-T {RF: 800 ohm feedback, loop crossover above 4.5 GHz at ss_hot
-2.84 um, 1 % longer than swept, as drawn} -740 -150 0 0 0.2 0.2 {}
+T {RF: 740 ohm feedback, 2.6 um: bandwidth into the LA
+at ss_hot, taken from spare transimpedance and noise} -740 -150 0 0 0.2 0.2 {}
 T {CF: about 9 fF across RF, a loop zero for phase margin,
 sized on the extracted pair} -740 -80 0 0 0.2 0.2 {}
 T {Q1a/b: Nx 5 each, 4 mA total,
