@@ -511,7 +511,7 @@ the LA as schematic netlists and tia_pair extracted.
 7. Faults found after sign-off
 ==============================
 
-The fault below was found in a power-down run after the LA had landed. Its
+P1 was found in a power-down run after the LA had landed. Its
 figures are from the vce and la_vce benches with the power-down added, run
 on the circuit of commit 7bf14e4 at ff_cold and 200 uA (tia_pair extracted,
 the other blocks schematic).
@@ -531,3 +531,9 @@ the other blocks schematic).
      - blocks vce, la_vce
      - M9's gate is the NOR of EN and vccs.
      - rows vce and la_vce, power-down runs
+   * - P2
+     - Loaded with the LA as in the receiver, the channel gave 6.98 GHz at
+       ss_hot and 200 uA.
+     - row bandwidth
+     - RF 740 ohm, CD 9.6 um square; the ac bench loads the LA.
+     - row bandwidth

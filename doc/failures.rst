@@ -39,8 +39,8 @@ The first channel reached 6.1 GHz at ss_hot with a TIA loop phase margin of
 substrate capacitance of two Nx 5 cascodes, a wire load counted both in tia
 and in the channel, and the post-amplifier. The cascode is now one Nx 10
 device, the duplicate wire load is gone, RKP isolates the drain capacitance
-of MP from the cascode node, Rf is 800 ohm, and the post-amplifier has a
-capacitive-degeneration zero (RD, CD). The channel now reaches 9.5 GHz at
+of MP from the cascode node, Rf became 800 ohm, and the post-amplifier got a
+capacitive-degeneration zero (RD, CD). The channel then reached 9.5 GHz at
 ss_hot with 47.6 degrees of margin at worst.
 
 2.4 V_CE of Q1 in overload
@@ -571,10 +571,11 @@ With the bandwidth read against the low-frequency level of a transient
 7 GHz of the specification. A larger peaking capacitor CD of the
 post-amplifier restores it, and the peaking at ss_cold, which is the highest,
 limits how far. CD of 12 um square gave 7.33 GHz but 1.06 dB of peaking, and
-11 um gave 7.13 GHz with 1.01 dB at ss_cold. CD is now 10.6 um square, which
-gives 7.05 GHz at ss_hot and 0.92 dB of peaking at ss_cold (ac bench at the
-five corners), with the TIA loop margin at 55.5 degrees at worst (tia_loop
-bench). The margin on the bandwidth row is now under 1 %.
+11 um gave 7.13 GHz with 1.01 dB at ss_cold. CD became 10.6 um square, which
+gave 7.05 GHz at ss_hot and 0.92 dB of peaking at ss_cold into an ideal
+100 ohm (ac bench at the five corners), with the TIA loop margin at 55.5
+degrees at worst (tia_loop bench). That left under 1 % of margin on the
+bandwidth row (section 5.12).
 
 5.10 Power-down order
 ---------------------
@@ -623,6 +624,52 @@ power-down had left it. In a 137 us variant of the vce bench (ff_cold,
 1 mA, commit c8827e0, tia_pair extracted, not kept) the output still stood
 193 mV off 0 V when the run ended, 64 us after EN rose again, where the
 start-up from standby settles in 34 us. Not mended yet (signoff/pending).
+
+5.12 Bandwidth into the LA
+--------------------------
+The ac bench loaded the channel with an ideal 100 ohm. On the die the
+channel drives the LA's termination and first Cherry-Hooper stage through
+30 fF of wiring a side, as netlist/receiver.sp joins them. Loaded so, the
+bandwidth at ss_hot fell from 7.053 to 6.977 GHz at 200 uA and to 7.000 GHz
+dark, below the 7 GHz of the specification (``signoff sim`` of the ac bench
+at ss_hot, commit a7fd26d, tia_pair extracted). In scratch variants of the
+same run deck the termination with the 30 fF alone gave 7.017 GHz and the
+LA without the 30 fF 7.003 GHz. The termination lies above 100 ohm at the
+wcs resistor corner (the 100 MHz transimpedance rose from 66.43 to 66.81
+dBohm), and the first stage and the wiring add capacitance; the channel had
+kept 0.8 % of margin on the bare resistor (section 5.9). The ac bench now
+runs the receiver and reads the channel's outputs inside it.
+
+The table gives the scratch variants tried, at ss_hot and 200 uA for the
+bandwidth and at ss_cold in the dark for the peaking, which is highest
+there (run deck of the ac bench with the cells edited, tia_pair extracted,
+RF edited in the extracted netlist).
+
+==================================  ===============  ===========================
+Change                              ss_hot (GHz)     ss_cold peak (dB)
+==================================  ===============  ===========================
+none                                6.977            0.858
+driver cascodes Nx 5                6.924            not run
+driver cascodes Nx 7                6.958            not run
+driver input pair Nx 6              7.197            not run; 0.929 at ss_hot
+post-amplifier loads 3.5 um         7.049            0.923
+post-amplifier loads 3.3 um         7.102            0.968
+CD 11 um                            7.052            0.952
+RF 2.65 um                          7.318            1.059
+RF 2.7 um, CD 10.2 um               7.151            0.907
+RF 2.65 um, CD 10 um                7.208            0.918
+RF 2.6 um, CD 9.6 um                7.232            0.885
+==================================  ===============  ===========================
+
+The driver's input pair at Nx 6 lost 1.3 dB of gain. The post-amplifier's
+loads and CD give about 1 GHz at ss_hot for each dB of peaking at ss_cold,
+and RF with a smaller CD about twice that, because the TIA loop's own
+bandwidth rises. RF of both halves is now 2.6 um, 740 ohm, drawn and
+extracted again, and CD is 9.6 um square, which takes about 0.65 dB of the
+transimpedance and 0.02 uA of noise (ac, noise and tia_loop benches at
+the five corners; datasheet, sections 1 and 5). The planted fault that
+leaves CD out gives the model 6.92 GHz at ss_hot in place of 6.53 GHz, so
+it is caught by a smaller margin.
 
 6. Benches and extractors
 =========================

@@ -47,8 +47,9 @@ and the replica, and its bandwidth at ss_hot was 6.1 GHz with Rf at 1.1 kohm
 (Design failures, section 2.3). At 800 ohm one half reaches 10.9 GHz at ss_hot in
 the sweep, and the first channel reached 9.5 GHz (signoff run, schematic).
 The transimpedance lost with the lower Rf is made up in the post-amplifier.
-RF is 2.84 um long, 1 % more than swept. It made up the loss of a replica
-filter that has since been removed, and was kept as drawn.
+RF is drawn 2.6 um long, 740 ohm, below the swept 800 ohm: loaded by the LA,
+the channel needed bandwidth at ss_hot, and it was taken from the spare
+transimpedance and noise (Design failures, section 5.12).
 
 4. Error budget
 ===============
