@@ -14,7 +14,7 @@ its loss-of-signal detector, is described in section 12.
 
 The input stage is a shunt-feedback amplifier built from a cascoded npn13G2
 common emitter and an emitter follower, with an rppd feedback resistor of
-800 ohm and a small cap_cmim across it. A matched replica of the stage, whose
+740 ohm and a small cap_cmim across it. A matched replica of the stage, whose
 input carries a 0.25 pF cap_cmim in place of the photodiode, makes the pair
 pseudo-differential. Its output goes unfiltered to the post-amplifier, so
 that ripple on VCC cancels between the halves. An offset loop senses the
@@ -41,7 +41,10 @@ The pair of input stages (tia_pair) is drawn, and the other blocks are
 schematics. Unless a section names another source, every figure in this
 datasheet comes from ``signoff run signoff/channel.toml`` with tia_pair as its
 extracted layout (capacitance) and postamp, driver, offset_loop and bias as
-schematic netlists with estimated wire loads. From commit 877b8ae on, the
+schematic netlists with estimated wire loads. The ac bench, which gives the
+transimpedance, bandwidth, low cutoff and peaking, loads the channel with the
+limiting amplifier as the receiver joins them; the other benches of the
+channel load it with an ideal 100 ohm. From commit 877b8ae on, the
 extracted tia_pair is simulated with its parallel MOS fingers merged into
 devices with m (``make extracted``), which halves the time of a transient.
 The eye bench at tt gave 105.7 mV and 1.35 ps with both netlists. Figures of the real-number model
@@ -170,7 +173,7 @@ combine them with the kit's process corners.
 
 The ripple limits keep the input-referred current of the ripple at 90 nA
 rms, one tenth of 0.9 uA rms, which lies below the dark input noise at every
-corner (1.07 to 1.23 uA at 85 C, section 5). The input-referred rejection is
+corner (1.09 to 1.25 uA at 85 C, section 5). The input-referred rejection is
 at most 20.6 uA/V from 1 MHz to 1 GHz (ff_cold) and 67.7 uA/V from 1 to 5 GHz
 (hbt_slow_hot, at 5 GHz), from the supply bench at commit e970685 on the
 extracted pair (section 6),
@@ -229,13 +232,16 @@ differential output and the driver's loads set the common mode.
 The -3 dB bandwidth is read against the larger of the transimpedance at
 100 MHz and the low-frequency level, which a transient lock-in at 3 MHz gives.
 The ac analysis of ngspice takes the self-heating of the HBTs with the wrong
-sign, and in the transient the low-frequency level lies 0.44 to 0.71 dB above
+sign, and in the transient the low-frequency level lies 0.45 to 0.68 dB above
 the 100 MHz value, so that level is the reference at every corner (Design
-failures, section 3.9). The table gives both levels and the bandwidth at the
-five corners, from the ac bench of ``signoff run signoff/channel.toml`` at
-commit e970685 (tia_pair extracted, the other blocks as schematics). Before
-the repairs of the design review (Design review, section 4), read against the
-100 MHz value, ss_hot gave 7.43 GHz.
+failures, section 3.9). The ac bench loads the channel with the limiting
+amplifier as the receiver joins them: the LA's 100 ohm termination and first
+stage behind 30 fF of wiring a side. The termination follows the resistor
+corner, so the transimpedance into it lies above that into an ideal 100 ohm
+at the wcs corners and below it at hbt_slow_hot. The table gives both levels
+and the bandwidth at the five corners, from the ac bench of ``signoff run
+signoff/channel.toml`` at commit 9fd21c9 (tia_pair extracted, the other
+blocks as schematics). The bandwidth keeps 3.3 % of margin at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -248,59 +254,59 @@ the repairs of the design review (Design review, section 4), read against the
      - Bandwidth (GHz)
    * - tt
      - 0
-     - 67.07
-     - 67.60
-     - 9.06
+     - 66.41
+     - 66.95
+     - 9.26
    * - tt
      - 200 uA
-     - 67.07
-     - 67.66
-     - 9.02
+     - 66.41
+     - 67.00
+     - 9.21
    * - ss_hot
      - 0
-     - 66.43
-     - 66.91
-     - 7.08
+     - 66.14
+     - 66.63
+     - 7.25
    * - ss_hot
      - 200 uA
-     - 66.43
-     - 66.94
-     - 7.05
+     - 66.14
+     - 66.67
+     - 7.23
    * - ss_cold
      - 0
-     - 68.13
-     - 68.64
-     - 8.18
+     - 67.83
+     - 68.33
+     - 8.34
    * - ss_cold
      - 200 uA
-     - 68.13
-     - 68.69
-     - 8.15
+     - 67.83
+     - 68.38
+     - 8.31
    * - ff_cold
      - 0
-     - 67.57
-     - 68.16
-     - 11.52
+     - 66.54
+     - 67.12
+     - 11.74
    * - ff_cold
      - 200 uA
-     - 67.57
-     - 68.27
-     - 11.42
+     - 66.53
+     - 67.22
+     - 11.65
    * - hbt_slow_hot
      - 0
-     - 63.73
-     - 64.18
-     - 7.84
+     - 62.71
+     - 63.16
+     - 8.11
    * - hbt_slow_hot
      - 200 uA
-     - 63.73
-     - 64.23
-     - 7.81
+     - 62.70
+     - 63.20
+     - 8.08
 
 The input noise grows with the mean photocurrent. The specification's row
 judges it at 0 and 25 uA and the own row noise_200u at 200 uA, each at most
-1.6 uA at 85 C. At 500 uA it lies at 1.66 to 1.78 uA and at 1 mA at 1.91 to
-2.05 uA, above that limit, which no row judges there. At those currents the
+1.6 uA at 85 C. At 500 uA it lies at 1.67 to 1.80 uA and at 1 mA at 1.92 to
+2.06 uA, above that limit, which no row judges there. At those currents the
 photodiode's own shot noise, 1.12 and 1.58 uA, is of the same size.
 
 .. include:: noise_table.rst
@@ -425,13 +431,15 @@ the transistors' overload record (section 9) and are used at every corner.
 ------------
 
 The row model_bandwidth compares the model's -3 dB bandwidth, taken from its
-response to a 1 uA step, with that of the channel's ac run at the same corner.
+response to a 1 uA step, with that of the transistors' ac run in the model
+bench at the same corner, in which the channel drives an ideal 100 ohm.
 The step runs without noise and offset, because the ac run has no mismatch.
-The difference is at most 0.23 % (hbt_slow_hot) in the runs of the table in
+The difference is at most 0.20 % (ff_cold) in the runs of the table in
 section 7.2, made with the extracted pair and the model fitted to it. Both
 bandwidths are read against the 100 MHz value, since the model has no
-thermal shelf, so the model's own bandwidth at ss_hot (7.30 GHz) lies above
-the ac row's 7.05 GHz against the low-frequency level. A
+thermal shelf, so the model's own bandwidth at ss_hot (7.55 GHz) lies above
+the ac row's 7.23 GHz, which is read against the low-frequency level with
+the LA as the load. A
 two-pole fit cannot follow the slow dip of the transfer below 100 MHz
 (section 10), and the model's transfer is flat there. The record testbench
 writes every fifth step; on the tt record this moves the eye height by
@@ -460,8 +468,8 @@ pictures of section 6.
 The photodiode's cathode is biased from outside the channel, and any ripple
 on it reaches IN through the 0.25 pF of the photodiode as a current of
 2 pi f C V, with nothing on chip to reject it. A ripple of 1 mV gives 0.16 uA
-at 100 MHz and 1.6 uA at 1 GHz, which is above the dark input noise of 1.07
-to 1.23 uA (section 5; the ripple current is computed, not simulated). The cathode must therefore be fed through its own
+at 100 MHz and 1.6 uA at 1 GHz, which is above the dark input noise of 1.09
+to 1.25 uA (section 5; the ripple current is computed, not simulated). The cathode must therefore be fed through its own
 RC or LC filter, apart from VCC of the channel, to below about 0.5 mV of
 ripple up to 1 GHz. The benches tie the cathode to a clean VCC.
 
@@ -470,9 +478,13 @@ ripple up to 1 GHz. The benches tie the cathode to a clean VCC.
 
 The output is DC-coupled and rests at 0 V differential, with its common mode
 0.21 to 0.26 V below VCC (section 5). A next stage on the same VCC must
-accept an input common mode in that range. The 100 ohm differential load of
-the sign-off is the limiting amplifier's input, and the 20 fF of wiring per
-output in the netlists corresponds to about 100 um.
+accept an input common mode in that range. The ac bench loads the channel
+with the limiting amplifier's input, its 100 ohm termination and first stage,
+behind 30 fF of wiring per output (about 150 um) beyond the channel's own
+20 fF (about 100 um); the other benches of the channel use an ideal 100 ohm
+with the 20 fF. A next stage with more input capacitance or a longer run
+costs bandwidth: the LA's input and the 30 fF together take about 1 % at
+ss_hot (Design failures, section 5.12).
 
 8.3 Bond wire at the input
 --------------------------
@@ -549,9 +561,9 @@ model runs it at every corner in the bench model_records, with the offset of
 mean plus 3 sigma (section 7.2).
 
 The transistors' overload record and the pictures of both records were made
-before the supply-rejection repair of the pair and the larger peaking
-capacitor of the post-amplifier (Design review, section 4), and were not run
-again. The model's figures of the record in section 5 come from the sign-off
+before the supply-rejection repair of the pair (Design review, section 4),
+and before RF and the post-amplifier's peaking capacitor took their present
+values (Design failures, sections 5.9 and 5.12), and were not run again. The model's figures of the record in section 5 come from the sign-off
 run of the repaired channel.
 
 The table compares the two at tt. The transistors run without mismatch, so
@@ -611,15 +623,15 @@ open again. A full-extinction swing closes the eye between 1 and 1.5 mApp
 
 The following are known and are not covered by a row.
 
-- The bandwidth stretch goal of 8 GHz is missed at ss_hot (7.05 GHz at
-  200 uA) and at hbt_slow_hot (7.81 GHz), against the low-frequency level
-  (section 5), and the noise stretch goal of 1.2 uA at ss_hot, ss_cold and
-  hbt_slow_hot (1.24 uA at worst), because the replica output is unfiltered
-  so that supply ripple cancels. At the crossing sf_hot the bandwidth was
+- The bandwidth stretch goal of 8 GHz is missed at ss_hot (7.23 GHz at
+  200 uA into the LA, against the low-frequency level; section 5), and the
+  noise stretch goal of 1.2 uA at ss_hot, ss_cold and hbt_slow_hot (1.26 uA
+  at worst), because the replica output is unfiltered so that supply ripple
+  cancels, and RF of 740 ohm buys the bandwidth into the LA. At the crossing sf_hot the bandwidth was
   7.51 GHz against the 100 MHz value before the repairs (crossed run on the
   extracted pair), which has not been rerun. The specification's 7 GHz and
-  1.6 uA hold at every corner of section 4, the bandwidth by less than 1 %
-  at ss_hot.
+  1.6 uA hold at every corner of section 4, the bandwidth by 3.3 % at
+  ss_hot.
 - The eye closes for a full-extinction swing between 1 and 1.5 mApp, and a
   2 mApp burst needs 64.4 ns of recovery at tt (section 9). Only tt has been
   run on the transistors.

@@ -99,7 +99,7 @@ def save(figure, path):
 
 # ---------------------------------------------------------------- transimpedance
 def transimpedance(curves, out, title):
-    subject = f"Transimpedance into 100 ohm differential, iavg {microamps(ZT_IAVG):g} uA"
+    subject = f"Transimpedance into the LA, iavg {microamps(ZT_IAVG):g} uA"
     figure, axes = new_figure(title, subject)
 
     for corner, folder in corner_folders(curves, "ac").items():

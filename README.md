@@ -41,7 +41,7 @@ is schematic throughout.
 
 The table gives the worst figure over the five corners of the sign-off (tt,
 ss_hot, ss_cold, ff_cold and hbt_slow_hot) from `signoff run
-signoff/channel.toml` in the clean-clone CI run at commit c8827e0, with
+signoff/channel.toml` at commit 9fd21c9, with
 tia_pair as its extracted layout (parallel MOS fingers merged) and the other
 blocks as schematic netlists. The datasheet, doc/datasheet.rst, gives every
 row, the pins, conditions, curves, the real-number model and the known
@@ -49,23 +49,23 @@ limitations.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| Transimpedance at 100 MHz, into 100 ohm differential | at least 60 dBohm | 63.73 dBohm | hbt_slow_hot |
-| -3 dB bandwidth, against the low-frequency level | at least 7 GHz | 7.05 GHz | ss_hot, 200 uA |
-| Input noise to 7.77 GHz at 85 C, dark and 25 uA, from .noise | at most 1.6 uA | 1.24 uA | hbt_slow_hot, 25 uA |
-| Input noise at 200 uA and 85 C (own row) | at most 1.6 uA | 1.42 uA | hbt_slow_hot |
-| Offset at 200 uA, mean plus 3 sigma of 40 seeds | at most 10 uA | 4.33 uA | ss_cold |
-| PRBS7 eye height at 50 uApp, typical | at least 30 mV | 105.7 mV | tt, 200 uA |
-| PRBS7 eye height at 50 uApp | at least 30 mV | 69.4 mV | hbt_slow_hot, 200 uA |
-| PRBS7 deterministic jitter | at most 15 ps | 4.77 ps | ss_hot, 200 uA |
-| VCC ripple referred to the input, 1 MHz to 5 GHz (own row) | at most 100 uA/V | 67.7 uA/V | hbt_slow_hot |
-| Largest npn13G2 V_CE at 2.625 V and -20 C, power-down included | at most 1.5 V | 1.354 V | ff_cold, 1 mA |
-| Power at tt | at most 95 mW | 57.8 mW | tt, 200 uA |
-| Model bandwidth against the transistors | at most 10 % | 0.23 % | hbt_slow_hot |
+| Transimpedance at 100 MHz, into the LA's 100 ohm differential input | at least 60 dBohm | 62.70 dBohm | hbt_slow_hot |
+| -3 dB bandwidth into the LA, against the low-frequency level | at least 7 GHz | 7.23 GHz | ss_hot, 200 uA |
+| Input noise to 7.77 GHz at 85 C, dark and 25 uA, from .noise | at most 1.6 uA | 1.26 uA | hbt_slow_hot, 25 uA |
+| Input noise at 200 uA and 85 C (own row) | at most 1.6 uA | 1.44 uA | hbt_slow_hot |
+| Offset at 200 uA, mean plus 3 sigma of 40 seeds | at most 10 uA | 4.68 uA | ss_cold |
+| PRBS7 eye height at 50 uApp, typical | at least 30 mV | 98.6 mV | tt, 200 uA |
+| PRBS7 eye height at 50 uApp | at least 30 mV | 64.5 mV | hbt_slow_hot, 200 uA |
+| PRBS7 deterministic jitter | at most 15 ps | 3.99 ps | ss_hot, 200 uA |
+| VCC ripple referred to the input, 1 MHz to 5 GHz (own row) | at most 100 uA/V | 69.1 uA/V | hbt_slow_hot |
+| Largest npn13G2 V_CE at 2.625 V and -20 C, power-down included | at most 1.5 V | 1.352 V | ff_cold, 1 mA |
+| Power at tt | at most 95 mW | 57.9 mW | tt, 200 uA |
+| Model bandwidth against the transistors | at most 10 % | 0.20 % | ff_cold |
 
 The receiver's rows, channel and LA together, and the LA's own rows are
 judged by `signoff run signoff/limiter.toml`. The table gives the worst
 figure over its four corners (tt, ss_hot, ss_cold and ff_cold) from that run
-in the clean-clone CI run at commit c8827e0, with tia_pair extracted and every
+at commit 9fd21c9, with tia_pair extracted and every
 other block, the LA's cells included, as schematic netlists. Rows marked open stand in
 signoff/pending with their reasons.
 
@@ -73,14 +73,14 @@ signoff/pending with their reasons.
 |---|---|---|---|
 | Receiver PRBS7 eye height at DOUTP/DOUTN, tt, 10 and 500 uApp | at least 300 mV | 601.8 mV | tt iamp=500u iavg=200u |
 | Receiver PRBS7 eye height, 10 uApp | at least 300 mV | 577.3 mV | ff_cold iamp=10u iavg=200u |
-| Receiver PRBS7 deterministic jitter, tt, 10 and 500 uApp | at most 12 ps | 6.202 ps | tt iamp=500u iavg=200u |
-| Receiver PRBS7 deterministic jitter, 10 uApp | at most 12 ps | 6.487 ps | ss_hot iamp=10u iavg=200u |
+| Receiver PRBS7 deterministic jitter, tt, 10 and 500 uApp | at most 12 ps | 4.451 ps | tt iamp=500u iavg=200u |
+| Receiver PRBS7 deterministic jitter, 10 uApp | at most 12 ps | 5.595 ps | ss_hot iamp=10u iavg=200u |
 | LOS assert, PRBS7 amplitude at the LA input | 6 to 12 mVpp | not measured (open) | |
 | LOS hysteresis | 2 to 4 dB | not measured (open) | |
 | LOS assert spread, sigma over mean of 20 seeds, DC method | at most 0.09 ratio | not measured (open) | |
 | Phase margin of a Cherry-Hooper stage loop | at least 45 deg | 75.66 deg | ss_cold |
 | Phase margin of the LA offset loop | at least 60 deg | 79.93 deg | ff_cold |
-| Settling from EN rising | at most 100 us | 35.75 us | ss_cold iamp=50u iavg=200u |
+| Settling from EN rising | at most 100 us | 36.75 us | ss_cold iamp=50u iavg=200u |
 | Largest LA npn13G2 V_CE at 2.625 V and -20 C, power-down included | at most 1.5 V | 1.428 V | ff_cold iavg=1m |
 | LA gain, 2 x 50 ohm source into 100 ohm (own row) | at least 38 dB | 41.39 dB | ss_hot |
 | LA -3 dB bandwidth (own row) | at least 9.5 GHz | 9.513 GHz | ss_hot |
