@@ -126,8 +126,8 @@ clocked logic. EN is a static level that each bias instance buffers with
 sg13_hv inverters, and LOS is a comparator with an sg13_hv output stage, so
 the logic checks of the specification have nothing to judge.
 
-The last `.ci/run` on a clean clone (commit c8827e0, an empty HOME, nothing
-else running) took 24 min 28 s of wall time and 159 CPU-minutes (user and
+The last `.ci/run` on a clean clone (commit 6aa4069, an empty HOME, nothing
+else running) took 20 min 56 s of wall time and 137 CPU-minutes (user and
 system time of `time bash .ci/run`) on an 8-core machine with eight runs at a
 time, within the 200 CPU-minutes at which a 2-core machine would still finish
 inside CI's limit. The same measure has varied by more than the design
