@@ -478,13 +478,11 @@ ripple up to 1 GHz. The benches tie the cathode to a clean VCC.
 
 The output is DC-coupled and rests at 0 V differential, with its common mode
 0.21 to 0.26 V below VCC (section 5). A next stage on the same VCC must
-accept an input common mode in that range. The ac bench loads the channel
-with the limiting amplifier's input, its 100 ohm termination and first stage,
-behind 30 fF of wiring per output (about 150 um) beyond the channel's own
-20 fF (about 100 um); the other benches of the channel use an ideal 100 ohm
-with the 20 fF. A next stage with more input capacitance or a longer run
-costs bandwidth: the LA's input and the 30 fF together take about 1 % at
-ss_hot (Design failures, section 5.12).
+accept an input common mode in that range. The 30 fF of wiring per output
+between the channel and the LA (section 5) corresponds to about 150 um,
+beyond the channel's own 20 fF (about 100 um). A next stage with more input
+capacitance or a longer run costs bandwidth: the LA's input and the 30 fF
+together take about 1 % at ss_hot (Design failures, section 5.12).
 
 8.3 Bond wire at the input
 --------------------------

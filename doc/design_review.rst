@@ -533,7 +533,7 @@ the other blocks schematic).
      - rows vce and la_vce, power-down runs
    * - P2
      - Loaded with the LA as in the receiver, the channel gave 6.98 GHz at
-       ss_hot and 200 uA.
+       ss_hot and 200 uA (ac bench, commit a7fd26d, extracted pair).
      - row bandwidth
      - RF 740 ohm, CD 9.6 um square; the ac bench loads the LA.
      - row bandwidth

@@ -642,8 +642,9 @@ runs the receiver and reads the channel's outputs inside it.
 
 The table gives the scratch variants tried, at ss_hot and 200 uA for the
 bandwidth and at ss_cold in the dark for the peaking, which is highest
-there (run deck of the ac bench with the cells edited, tia_pair extracted,
-RF edited in the extracted netlist).
+there (run deck of the ac bench on the circuit of commit a7fd26d, with the
+cells edited and RF edited in the extracted tia_pair netlist; scratch runs,
+not kept).
 
 ==================================  ===============  ===========================
 Change                              ss_hot (GHz)     ss_cold peak (dB)
@@ -666,10 +667,13 @@ loads and CD give about 1 GHz at ss_hot for each dB of peaking at ss_cold,
 and RF with a smaller CD about twice that, because the TIA loop's own
 bandwidth rises. RF of both halves is now 2.6 um, 740 ohm, drawn and
 extracted again, and CD is 9.6 um square, which takes about 0.65 dB of the
-transimpedance and 0.02 uA of noise (ac, noise and tia_loop benches at
-the five corners; datasheet, sections 1 and 5). The planted fault that
-leaves CD out gives the model 6.92 GHz at ss_hot in place of 6.53 GHz, so
-it is caught by a smaller margin.
+transimpedance and 0.02 uA of noise (``signoff run signoff/channel.toml``
+at commit 9fd21c9, tia_pair extracted; datasheet, sections 1 and 5). The
+patch of the planted fault that leaves CD out no longer applied to the new
+sheet, so the fault check stopped with an error, and the patch was
+regenerated with the same slip. The fault now gives the model 6.92 GHz at
+ss_hot in place of 6.53 GHz (fault run of the same sign-off), so it is
+caught by a smaller margin.
 
 6. Benches and extractors
 =========================
